@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Boundary step of the DAC from the tap voltages and plate weights that boundary.sp writes."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+SEGMENTS = 32
+CODES = 1024
+
+# settled points of the transfer: before the pm step, between the steps, after the pl step
+BEFORE_MSB_STEP = 9e-9
+BETWEEN_STEPS = 24e-9
+AFTER_LSB_STEP = 40e-9
+
+
+class DataError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Return the named vectors of an ngspice wrdata file written with wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise DataError(f"{path}: no data")
+
+    header = lines[0]
+    if len(header) % 2:
+        raise DataError(f"{path}: header has {len(header)} columns")
+    try:
+        rows = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError as error:
+        raise DataError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise DataError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise DataError(f"{path}: value not finite")
+
+    # each vector comes as a scale column and a value column
+    vectors = {"scale": rows[:, 0]}
+    for column in range(1, len(header), 2):
+        vectors[header[column]] = rows[:, column]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise DataError(f"{path}: no column {', '.join(missing)}")
+    return vectors
+
+
+def plate_weights(time, vx, pm, pl):
+    """Weights of pm and pl on vx from the two steps of the transfer."""
+    if time[0] > BEFORE_MSB_STEP or time[-1] < AFTER_LSB_STEP * (1 - 1e-6):
+        raise DataError("transfer does not cover both steps")
+
+    def at(signal, instant):
+        return float(np.interp(instant, time, signal))
+
+    pm_step = at(pm, BETWEEN_STEPS) - at(pm, BEFORE_MSB_STEP)
+    pl_step = at(pl, AFTER_LSB_STEP) - at(pl, BETWEEN_STEPS)
+    if abs(pm_step) < 0.1 or abs(pl_step) < 0.1:
+        raise DataError("plate steps missing from the transfer")
+    weight_msb = (at(vx, BETWEEN_STEPS) - at(vx, BEFORE_MSB_STEP)) / pm_step
+    weight_lsb = (at(vx, AFTER_LSB_STEP) - at(vx, BETWEEN_STEPS)) / pl_step
+    return weight_msb, weight_lsb
+
+
+def step_errors(msb, lsb, ratio, vrefh):
+    """Error of each MSB step (m = 1 .. 31) against the LSB span, in LSB."""
+    msb = np.asarray(msb, dtype=float)
+    lsb = np.asarray(lsb, dtype=float)
+    if msb.shape != (SEGMENTS + 1,) or lsb.shape != (SEGMENTS + 1,):
+        raise DataError("each string needs 33 taps")
+    lsb_span = lsb[SEGMENTS] - lsb[0]
+    steps = np.diff(msb)[: SEGMENTS - 1]
+    return (steps - ratio * lsb_span) / (vrefh / CODES)
+
+
+def worst(errors):
+    """Signed error of largest magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def main(directory):
+    directory = pathlib.Path(directory)
+    taps = read_wrdata(directory / "boundary_taps.txt", ["msb", "lsb"])
+    transfer = read_wrdata(directory / "boundary_transfer.txt", ["v(vx)", "v(pm)", "v(pl)", "v(refh)"])
+
+    weight_msb, weight_lsb = plate_weights(
+        transfer["scale"], transfer["v(vx)"], transfer["v(pm)"], transfer["v(pl)"]
+    )
+    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
+        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+    ratio = weight_lsb / weight_msb
+    vrefh = float(transfer["v(refh)"][-1])
+    if not math.isfinite(vrefh) or vrefh <= 0:
+        raise DataError(f"reference {vrefh}")
+
+    errors = step_errors(taps["msb"], taps["lsb"], ratio, vrefh)
+    print(f"weight_msb = {weight_msb:.9f}")
+    print(f"weight_lsb = {weight_lsb:.9f}")
+    print(f"weight_ratio = {ratio:.9f}")
+    print(f"step_error_lsb = {worst(errors):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except DataError as error:
+        print(f"boundary.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+`timescale 1ns / 1ps
+
+module imasar_sar_tb;
+
+  localparam real PERIOD = 250.0;
+  localparam int STEPS = 16;
+  localparam logic [9:0] FIRST_TRIAL = 10'd512;
+  localparam real SETTLE = 10.0;
+
+  logic       clk;
+  logic       rst_n;
+  logic       start;
+  logic       comp;
+  logic       sample;
+  logic       done;
+  logic [9:0] code;
+  logic [9:0] data;
+
+  real vin_lsb;
+  int  failures;
+  int  unknown_outputs;
+  bit  reset_seen;
+
+  imasar_sar dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(start),
+    .comp(comp),
+    .sample(sample),
+    .code(code),
+    .data(data),
+    .done(done)
+  );
+
+  initial begin
+    clk = 1'b0;
+    forever #(PERIOD / 2.0) clk = ~clk;
+  end
+
+  // comparator stand-in: decides at the falling edge on the code then present,
+  // half a period before the SAR reads it, like the latch ahead of clk_sar
+  always @(negedge clk)
+    comp <= ((^code) === 1'bx) ? 1'b0 : (vin_lsb >= real'(code));
+
+  // unknown outputs
+  // Icarus 13 returns 1 for $isunknown of a concatenation inside an always
+  // block, so the reduction xor is compared with x instead.
+  always @(negedge rst_n) reset_seen <= 1'b1;
+
+  always @(negedge clk)
+    if (reset_seen && ((^{sample, code, data, done}) === 1'bx)) begin
+      unknown_outputs <= unknown_outputs + 1;
+      $display("unknown output at %t: sample=%b code=%b data=%b done=%b",
+               $time, sample, code, data, done);
+    end
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %t: %s (sample=%b code=%0d data=%0d done=%b)",
+               $time, what, sample, code, data, done);
+    end
+  endtask
+
+  task automatic next_edge();
+    @(posedge clk);
+    #(SETTLE);
+  endtask
+
+  task automatic check_idle(input logic [9:0] held, input string where);
+    check(sample === 1'b1, {where, ": sample high"});
+    check(code === FIRST_TRIAL, {where, ": code at first trial"});
+    check(done === 1'b0, {where, ": done low"});
+    check(data === held, {where, ": data held"});
+  endtask
+
+  // expected code after the SAR edge that enters a bit step
+  function automatic logic [9:0] trial_code(input int step, input int result);
+    int bit_index;
+    logic [9:0] value;
+    bit_index = 15 - step;
+    value = 10'(result) >> bit_index << bit_index;
+    if (bit_index > 0)
+      value[bit_index - 1] = 1'b1;
+    return value;
+  endfunction
+
+  // sixteen edges from a reference point (reset release, start rising or
+  // the previous done); done must rise on the sixteenth and no earlier
+  task automatic expect_conversion(input real input_lsb, input int result,
+                                   input logic [9:0] held, input string name);
+    int step;
+    vin_lsb = input_lsb;
+    for (int k = 1; k <= STEPS; k++) begin
+      next_edge();
+      step = k % STEPS;
+      check(sample === (step <= 4), $sformatf("%s edge %0d: sample", name, k));
+      if (step <= 5)
+        check(code === FIRST_TRIAL, $sformatf("%s edge %0d: first trial", name, k));
+      else
+        check(code === trial_code(step, result),
+              $sformatf("%s edge %0d: trial %0d expected", name, k, trial_code(step, result)));
+      if (k < STEPS) begin
+        check(done === 1'b0, $sformatf("%s edge %0d: done early", name, k));
+        check(data === held, $sformatf("%s edge %0d: data held", name, k));
+      end else begin
+        check(done === 1'b1, $sformatf("%s: done on edge 16", name));
+        check(data === 10'(result), $sformatf("%s: data %0d expected", name, result));
+      end
+    end
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    rst_n = 1'b1;
+    start = 1'b1;
+    comp = 1'b0;
+    vin_lsb = 0.0;
+    failures = 0;
+    unknown_outputs = 0;
+    reset_seen = 1'b0;
+
+    // reset with start high
+    #10 rst_n = 1'b0;
+    #(SETTLE) check_idle(10'd0, "reset asserted");
+    repeat (3) begin
+      next_edge();
+      check_idle(10'd0, "in reset");
+    end
+
+    // bit 0 hand-over, first done after reset release
+    @(negedge clk) rst_n = 1'b1;
+    expect_conversion(448.5, 448, 10'd0, "448.5 after reset");
+    expect_conversion(449.5, 449, 10'd448, "449.5");
+
+    // back to back, done every 16 edges
+    expect_conversion(0.25, 0, 10'd449, "0.25");
+    expect_conversion(1023.75, 1023, 10'd0, "1023.75");
+    expect_conversion(767.2, 767, 10'd1023, "767.2");
+    expect_conversion(512.0, 512, 10'd767, "512.0");
+    expect_conversion(511.9, 511, 10'd512, "511.9");
+    expect_conversion(51.5, 51, 10'd511, "51.5");
+    expect_conversion(608.5, 608, 10'd51, "608.5");
+
+    // start low at clock 10 and high at clock 30, counted from the last done
+    vin_lsb = 300.5;
+    for (int k = 1; k <= 10; k++)
+      next_edge();
+    start = 1'b0;
+    for (int k = 11; k <= 29; k++) begin
+      next_edge();
+      check_idle(10'd608, $sformatf("start low, clock %0d", k));
+    end
+    start = 1'b1;
+    expect_conversion(300.5, 300, 10'd608, "after start rose");
+
+    // start low for the last clock of a finished conversion
+    vin_lsb = 700.5;
+    for (int k = 1; k <= 15; k++)
+      next_edge();
+    check(code === 10'd700, "finished code before start fell");
+    start = 1'b0;
+    next_edge();
+    check_idle(10'd300, "start low at edge 0");
+    start = 1'b1;
+    expect_conversion(700.5, 700, 10'd300, "after short start pulse");
+
+    // reset in mid-conversion
+    vin_lsb = 123.5;
+    for (int k = 1; k <= 8; k++)
+      next_edge();
+    #20 rst_n = 1'b0;
+    #(SETTLE) check_idle(10'd0, "reset in mid-conversion");
+    repeat (2) begin
+      next_edge();
+      check_idle(10'd0, "in second reset");
+    end
+    @(negedge clk) rst_n = 1'b1;
+    expect_conversion(123.5, 123, 10'd0, "123.5 after second reset");
+    next_edge();
+    check(done === 1'b0, "done lasts one clock");
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * 1000);
+    $display("FAIL: watchdog");
+    $display("failures = %0d", failures + 1);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
