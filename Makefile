@@ -21,7 +21,7 @@ build/spice/imasar_sar.spice: build/synth/imasar_sar.json scripts/sar_spice.py
 # the eight inputs at tt on transistors
 convert: sar
 	$(SIGNOFF) sim signoff/imasar.toml convert --corner tt --at vin=$(INPUTS)
-	$(PYTHON) scripts/convert_table.py build/signoff/imasar.sim.convert/spec/values.csv
+	$(PYTHON) scripts/convert_table.py build/signoff/imasar.sim.convert/spec
 
 test: sar pytest logic signoff
 

@@ -4,44 +4,19 @@
 xlclk clk vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
 
 * sar clock, clk delayed by td
-* 34 stages: td at least 10 ns at ff_hot, about 18 ns at ss_cold, so the latch has
-* decided before the sar takes comp and the dac still gets over 200 ns
+* four delay cells, each loaded by 206 ff: td from 6.6 ns at ff_hot to 16 ns at ss_cold, several
+* times the latch's decision time. a longer chain ripples on every clock edge and slows the
+* converter's transient, and an rc delay's slow ramp let the flip-flops race through
 xtd1 clk vss vss vdd vdd td1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdc1 td1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtd2 td1 vss vss vdd vdd td2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdc2 td2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtd3 td2 vss vss vdd vdd td3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdc3 td3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtd4 td3 vss vss vdd vdd td4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd5 td4 vss vss vdd vdd td5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd6 td5 vss vss vdd vdd td6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd7 td6 vss vss vdd vdd td7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd8 td7 vss vss vdd vdd td8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd9 td8 vss vss vdd vdd td9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd10 td9 vss vss vdd vdd td10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd11 td10 vss vss vdd vdd td11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd12 td11 vss vss vdd vdd td12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd13 td12 vss vss vdd vdd td13 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd14 td13 vss vss vdd vdd td14 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd15 td14 vss vss vdd vdd td15 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd16 td15 vss vss vdd vdd td16 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd17 td16 vss vss vdd vdd td17 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd18 td17 vss vss vdd vdd td18 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd19 td18 vss vss vdd vdd td19 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd20 td19 vss vss vdd vdd td20 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd21 td20 vss vss vdd vdd td21 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd22 td21 vss vss vdd vdd td22 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd23 td22 vss vss vdd vdd td23 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd24 td23 vss vss vdd vdd td24 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd25 td24 vss vss vdd vdd td25 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd26 td25 vss vss vdd vdd td26 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd27 td26 vss vss vdd vdd td27 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd28 td27 vss vss vdd vdd td28 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd29 td28 vss vss vdd vdd td29 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd30 td29 vss vss vdd vdd td30 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd31 td30 vss vss vdd vdd td31 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd32 td31 vss vss vdd vdd td32 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd33 td32 vss vss vdd vdd td33 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtd34 td33 vss vss vdd vdd td34 sky130_fd_sc_hd__clkdlybuf4s50_1
-* about 40 flip-flop clock pins
-xsarclk td34 vss vss vdd vdd clk_sar sky130_fd_sc_hd__clkbuf_8
+xtdc4 td4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* about 30 flip-flop clock pins
+xsarclk td4 vss vss vdd vdd clk_sar sky130_fd_sc_hd__clkbuf_8
 
 * phase delays of sample
 * 5 stages each: at least 1 ns between phases at ff_hot

@@ -1,0 +1,75 @@
+# imasar
+
+imasar is a 10-bit, 250 kS/s successive-approximation ADC for a general-purpose microcontroller, in SKY130 on one 1.7 to 1.9 V supply from -40 to 85 C. Its DAC is two identical 32-segment res_high_po strings across a 1.5 V reference, each tapped by a transmission-gate tree. A switched-capacitor input of 33 equal MIM units adds the two taps with a 32:1 weight at the comparator's floating node Vx:
+
+    Vx = VCOM + (32/33)(VMSB - Vin) + (1/33)VLSB
+
+Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is a replica node vxr, so that reset injection and kickback are common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
+
+```
+ vrefh ──┬──────────────┐
+         │              │
+   imasar_string   imasar_string
+   (MSB, t0..t31)  (LSB, t0..t31)
+         │              │
+  imasar_tap_tree imasar_tap_tree <── code[9:5], code[4:0]
+         │ msb          │ lsb
+ vin ──> imasar_switches ──> pm, pl ──> imasar_cap_array ──> vx, vxr
+ vcom ─>       ^                                              │
+               │ rst, smp, cnv                       imasar_preamp
+        imasar_clockgen <── clk                               │
+           │ clk_sar, lclk ─────────────────────────> imasar_latch
+           v                                                  │ comp
+        imasar_sar (rtl/imasar_sar.sv) <──────────────────────┘
+           │
+           └──> data[9:0], done
+```
+
+## Results
+
+Each figure below is from the schematic (transistor-level netlists in spice/ and the synthesised SAR), simulated in ngspice through `signoff`. None is from an extracted layout yet, and the real-number model is not built. The run that made each figure is named in its column.
+
+RESULTS_TABLE
+
+The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the SAR, writes its netlist, and converts the eight inputs of the specification at tt on transistors, printing vin, code and ideal code |
+| `make test` | the unit tests of the measurement scripts, the SAR testbench in Icarus, and `signoff run` on every configuration in signoff/ |
+| `make runs` | the design runs outside CI (comparator operating point, latch resolution, plate settling, clock generator timing) |
+
+The test command of this project is `make test`; `.ci/run` installs what it needs and runs it, then prints `signoff/pending`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` uses matplotlib.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, ground |
+| vrefh, vrefl | input | 1.5 V and 0 V reference; the strings draw about 130 uA |
+| vcom | input | 0.9 V for the reset of vx and vxr, no DC current |
+| vin | input | 0 to 1.5 V |
+| clk | input | 4 MHz, 50% duty |
+| rst_n | input | asynchronous reset, active low |
+| start | input | conversions run back to back while high |
+| data[9:0] | output | result, valid from the clk_sar edge that raises done |
+| done | output | high for one clock when data holds a new result |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one SPICE subcircuit a block, and the parent `imasar.spice` with the estimated wire loads |
+| rtl/, tb/ | SAR logic and its self-checking testbench |
+| scripts/ | SAR synthesis script, netlist writer, string netlist generator, conversion plot |
+| benches/ | signoff benches (ngspice decks) and their measurement scripts |
+| runs/ | design runs outside CI and their configurations |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | unit tests of the measurement scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes and the design review table |
