@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while sizing or simulating imasar, with its cause and the fix that is now in the design. The figures come from schematic runs of ``signoff sim`` on ``runs/imasar_runs.toml`` or ``signoff/imasar.toml`` at the corner named, unless a note says otherwise.
+Each note below is a failure met while sizing or simulating imasar, with its cause and the fix that is now in the design, or the plain statement that none has been tried yet. The figures come from schematic runs of ``signoff sim`` on ``runs/imasar_runs.toml`` or ``signoff/imasar.toml`` at the corner named, unless a note says otherwise.
 
 DAC
 ---
@@ -10,7 +10,7 @@ Tree too slow in the dead zone
    With 4 um / 8 um gates at the first level of the tap tree, tap 20 (0.94 V) had a 35 ns time constant at ss_cold and left 0.16 LSB on the plate after 200 ns. Widening only the second level and the cnv switch made it worse (40 ns), because the first-level gate drives every junction downstream. All three gates in the path at 8 um / 16 um give 20.9 ns (run plate_settling, ss_cold). Wider gates stop helping near 20 ns, where their own junctions dominate.
 
 Reset PMOS leakage
-   A 0.15 um reset PMOS leaked 2.5 nA at ff, 1.7 V, 85 C with Vx 70 mV below vdd, about 5 LSB of droop over one conversion. The reset PMOS is now 4 um / 1 um. A probe of the switch cell alone then gave 7.4 pA on Vx against 5.8 pA on vxr, about 21 uV over 2.5 us. The 16 um NMOS does the reset at vcom at ss_cold, where the PMOS hardly conducts. That probe was a plain ngspice deck outside signoff and is not committed, so the hold bench of R5 still stands open.
+   A 0.15 um reset PMOS leaked 2.5 nA at ff, 1.7 V, 85 C with Vx 70 mV below vdd, about 5 LSB of droop over one conversion. The reset PMOS is now 4 um / 1 um. A probe of the switch cell alone then gave 7.4 pA on Vx against 5.8 pA on vxr, about 21 uV over 2.5 us. The 16 um NMOS does the reset at vcom at ss_cold, where the PMOS hardly conducts. That probe was a plain ngspice deck outside signoff and is not committed. Run hold_droop later held the full sampling network at the top of the Vx range (1.55 V, vin = 0, trial 512) for 2.5 us and moved Vx - vxr by at most 0.006 LSB at ff_low_hot and ff_hot.
 
 Weights rounded in the boundary bench
    ``meas`` inside ``.control`` returned the charge-transfer weights rounded to about 6 digits (weight_msb 0.969697), which is coarse against a 0.01 LSB resolution of the step error. The bench now writes the transfer waveform with ``numdgt=15``, and ``benches/boundary.py`` takes the weights from it.
@@ -53,3 +53,75 @@ Gate-level checks too early
 
 Power-gating cell in the netlist
    abc first mapped a gate onto ``sky130_fd_sc_hd__lpflow_isobufsrc_1``, an isolation cell for power gating. ``dfflibmap`` and ``abc`` now exclude the ``lpflow_*`` and ``probe*`` cells.
+
+Offset from the reset injection
+   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It is within the code rows, but it uses the whole 0.5 LSB offset budget at tt, and no fix has been tried yet.
+
+Runs outside CI
+---------------
+
+These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or ``runs/imasar_reltol.toml`` for reltol 1e-5), on the schematic. ``make runs`` repeats the first four at tt and ss_cold, and ``make crossings`` runs each block's shortest bench at the crossings that the ranges allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Run
+     - Corner
+     - Result
+   * - comparator_op
+     - tt
+     - Preamp output at 0.653 V, gain 4.10, time constant 2.70 ns, 49.0 uA with its bias. Vds - Vdsat is 65 mV on the tail, 370 mV on the pair and at least 414 mV on the other preamp devices. The latch pair has 1526 mV at the start of evaluation.
+   * - comparator_op
+     - ss_cold
+     - Output at 0.449 V, gain 3.48, 2.65 ns, 39.4 uA. Margins 58 mV on the tail, 228 mV on the pair, at least 293 mV elsewhere, and 1460 mV on the latch pair.
+   * - latch_resolve
+     - ss_cold
+     - 0.1 LSB at Vx (+0.15 mV and -0.15 mV) resolves with the right sign in 1.57 ns and 1.49 ns, against 5 ns. At tt 1.07 ns, at ff_hot 0.79 ns (reltol 1e-5).
+   * - plate_settling
+     - ss_cold
+     - Worst tap 20 (0.94 V): time constant 20.9 ns, 0.003 LSB left on pm 200 ns after the select change, against 25 ns and 0.25 LSB. At tt 4.4 ns.
+   * - clockgen_timing
+     - tt, ss_cold, ff_hot
+     - td (clk rising to clk_sar rising) 8.6 ns, 16.0 ns and 6.6 ns. The gaps between rst, smp and cnv are at least 1.5 ns at ff_hot.
+   * - hold_droop
+     - ff_low_hot, ff_hot
+     - Vx held at 1.55 V (vin = 0, trial 512) for 2.5 us moves Vx - vxr by at most 0.006 LSB, against 0.1 LSB.
+   * - reset_injection
+     - tt, ss_cold, ff_hot
+     - Offset left by the reset injection, Vx against vxr: 0.70 mV, 0.05 mV and 1.01 mV with the input through 1 kOhm.
+   * - convert_reltol
+     - tt
+     - Convert at 0.7492676 V with reltol 1e-5 gives code 512 and 1.232 mV at Vx at the bit-0 strobe, against code 512 and 1.263 mV at reltol 1e-4.
+   * - crossings
+     - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
+     - Every block bench above, noise and boundary work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.156 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.009 LSB, and the reset offset at most 0.93 mV (ff_low_hot).
+
+One-core time of each bench
+---------------------------
+
+Times are wall-clock for one ngspice run on one core, measured while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+   * - convert, one input
+     - 9 min (14 min beside other work)
+     - 9 min
+   * - boundary, one sample
+     - 1.6 s
+     - 2.0 s
+   * - boundary, 30 samples
+     - 4.1 s
+     - 6.0 s
+   * - noise
+     - 2.7 s
+     - 2.4 s
+   * - logic (Icarus)
+     - 0.5 s
+     - no corner
+
+The convert bench dominates. ``signoff run signoff/imasar.toml`` takes its 32 conversions eight at a time and took 40 minutes in all, over the 30 minutes that CI aims at. Most of a conversion's time goes to the SAR's and the trees' standard cells, and about two minutes of each run to ngspice's expansion of the kit's device subcircuits.

@@ -41,8 +41,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - At ff, 1.7 V, 85 C with vin = 0 the first trial puts Vx at 1.627 V, and a short reset PMOS leaks enough to move Vx by 1 to 10 mV during the conversion.
      - major
      - Reset PMOS 4 um / 1 um beside a 16 um NMOS, which does the reset at ss_cold.
-     - A hold bench that steps the code through the MSB trials at ff_low_hot and ff_hot, and convert at 0.0754395 V at ff_low_hot.
-     - open: the hold bench is not built (a probe of the switch cell alone gave 7 pA on Vx)
+     - Run hold_droop holds Vx at the top of its range (vin = 0 and 0.0754395 V, trial 512) for 2.5 us at ff_low_hot and ff_hot. Convert at 0.0754395 V at ff_low_hot.
+     - done
    * - R6
      - The boundary budget spent all of its 0.4 LSB on mismatch, leaving nothing for systematic error or stray coupling from pl to Vx.
      - major
@@ -54,7 +54,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - major
      - Faults aimed at short rows. Each bench's time measured and recorded.
      - One-core time of each bench at tt and ss_cold, in the design notes.
-     - done for the benches built so far
+     - done for the benches built so far; a whole run takes 40 minutes, over the aim
    * - R8
      - The strings' 130 uA flows through the reference, and 10 Ohm in vrefh moves the threshold at 972.5 LSB by 0.82 LSB.
      - major
@@ -77,8 +77,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - No run was planned at the crossings that the ranges allow, and vin = 0 and 1.5 V never ran on transistors.
      - major
      - Crossing runs of each block's shortest bench outside CI, and convert at 0 and 1.5 V.
-     - A make target for the crossings, with its results in the design notes.
-     - open: the crossing target is not built
+     - ``make crossings``, with its results in the design notes.
+     - done for the blocks built so far
    * - S1
      - No row judges DAC settling. A tree with a 50 ns time constant at ss_cold leaves the plate 2.3 LSB high after 200 ns, so codes 640 and 641 never appear, while the convert row, whose inputs sit 0.5 LSB from their boundaries, still passes.
      - major

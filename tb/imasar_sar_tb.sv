@@ -87,6 +87,17 @@ module imasar_sar_tb;
 
   // sixteen edges from a reference point (reset release, start rising or
   // the previous done); done must rise on the sixteenth and no earlier
+  // hold reset over some edges, then release it between edges
+  task automatic pulse_reset(input int edges, input string where);
+    rst_n = 1'b0;
+    #(SETTLE) check_idle(10'd0, where);
+    repeat (edges) begin
+      next_edge();
+      check_idle(10'd0, {where, ", held"});
+    end
+    @(negedge clk) rst_n = 1'b1;
+  endtask
+
   task automatic expect_conversion(input real input_lsb, input int result,
                                    input logic [9:0] held, input string name);
     int step;
@@ -121,15 +132,9 @@ module imasar_sar_tb;
     reset_seen = 1'b0;
 
     // reset with start high
-    #10 rst_n = 1'b0;
-    #(SETTLE) check_idle(10'd0, "reset asserted");
-    repeat (3) begin
-      next_edge();
-      check_idle(10'd0, "in reset");
-    end
+    #10 pulse_reset(3, "reset asserted");
 
     // bit 0 hand-over, first done after reset release
-    @(negedge clk) rst_n = 1'b1;
     expect_conversion(448.5, 448, 10'd0, "448.5 after reset");
     expect_conversion(449.5, 449, 10'd448, "449.5");
 
@@ -169,13 +174,7 @@ module imasar_sar_tb;
     vin_lsb = 123.5;
     for (int k = 1; k <= 8; k++)
       next_edge();
-    #20 rst_n = 1'b0;
-    #(SETTLE) check_idle(10'd0, "reset in mid-conversion");
-    repeat (2) begin
-      next_edge();
-      check_idle(10'd0, "in second reset");
-    end
-    @(negedge clk) rst_n = 1'b1;
+    #20 pulse_reset(2, "reset in mid-conversion");
     expect_conversion(123.5, 123, 10'd0, "123.5 after second reset");
     next_edge();
     check(done === 1'b0, "done lasts one clock");

@@ -1,0 +1,40 @@
+reset injection on vx against vxr, with the input driven through 1 kohm and through 1 ohm
+.options num_threads=1
+.param rsrc=1k
+
+vvdd vdd 0 {vdd}
+vvin vin_src 0 0.656982
+rvin vin_src vin {rsrc}
+vmsb msb 0 0.656982
+vlsb lsb 0 0
+vvcom vcom_src 0 {vcom}
+rvcom vcom_src vcom 1k
+
+* sample falls at 100 ns: rst opens, then smp, then cnv returns pm to the same voltage
+vclk clk 0 0
+vsmp sample_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+xdrv sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xcg clk sample lclk clk_sar rst rst_b smp smp_b cnv cnv_b vdd 0 imasar_clockgen
+xsw vin msb lsb 0 vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd 0 imasar_switches
+xcap pm pl 0 vx vxr 0 imasar_cap_array
+cwvx vx 0 20f
+cwvxr vxr 0 20f
+xpre vxr vx pp pn vdd 0 imasar_preamp
+cpp pp 0 10f
+cpn pn 0 10f
+
+.control
+tran 0.1n 400n
+let offset = v(vxr) - v(vx)
+meas tran offset_1k find offset at=390n
+let offset_1k_mv = offset_1k * 1e3
+print offset_1k_mv
+alterparam rsrc=1
+reset
+tran 0.1n 400n
+let offset = v(vxr) - v(vx)
+meas tran offset_1ohm find offset at=390n
+let offset_1ohm_mv = offset_1ohm * 1e3
+print offset_1ohm_mv
+.endc
+.end

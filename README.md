@@ -29,7 +29,17 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 Each figure below is from the schematic (transistor-level netlists in spice/ and the synthesised SAR), simulated in ngspice through `signoff`. None is from an extracted layout yet, and the real-number model is not built. The run that made each figure is named in its column.
 
-RESULTS_TABLE
+| Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 to +1 | 0 | 0 | +1 | convert, schematic |
+| supply current, vdd and vrefh (500 uA at tt) | 188 uA | 166 uA | 160 uA | 217 uA | convert, schematic |
+| worst MSB step against 32 LSB steps, 3 sigma of 30 samples (0.4 LSB) | -0.32 LSB | -0.32 LSB | -0.31 LSB | -0.32 LSB | boundary, schematic (the row asks for the extracted layout) |
+| comparator noise at vin (0.25 LSB rms at ss_hot) | 0.135 LSB | | 0.149 LSB | | noise, schematic, an estimate from .noise |
+| unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
+
+The codes at tt and ff_hot read one code high at some inputs because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`.
+
+![One conversion at tt](doc/convert_tt.png)
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
