@@ -93,6 +93,12 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
    * - convert_reltol
      - tt
      - Convert at 0.7492676 V with reltol 1e-5 gives code 512 and 1.232 mV at Vx at the bit-0 strobe, against code 512 and 1.263 mV at reltol 1e-4.
+   * - convert at 0.0754395 V
+     - ff_low_hot
+     - Code 51, exact, with 1.29 mV at Vx at the bit-0 strobe and Vx up to 1.494 V.
+   * - convert at the ends of the range
+     - tt
+     - vin = 0 converts to code 0 with Vx up to 1.570 V, and vin = 1.5 V to code 1023 with Vx down to 0.215 V.
    * - crossings
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
      - Every block bench above, noise and boundary work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.156 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.009 LSB, and the reset offset at most 0.93 mV (ff_low_hot).

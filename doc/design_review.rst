@@ -41,7 +41,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - At ff, 1.7 V, 85 C with vin = 0 the first trial puts Vx at 1.627 V, and a short reset PMOS leaks enough to move Vx by 1 to 10 mV during the conversion.
      - major
      - Reset PMOS 4 um / 1 um beside a 16 um NMOS, which does the reset at ss_cold.
-     - Run hold_droop holds Vx at the top of its range (vin = 0 and 0.0754395 V, trial 512) for 2.5 us at ff_low_hot and ff_hot. Convert at 0.0754395 V at ff_low_hot.
+     - Run hold_droop holds Vx at the top of its range (vin = 0 and 0.0754395 V, trial 512) for 2.5 us at ff_low_hot and ff_hot (at most 0.006 LSB). Convert at 0.0754395 V at ff_low_hot (code 51).
      - done
    * - R6
      - The boundary budget spent all of its 0.4 LSB on mismatch, leaving nothing for systematic error or stray coupling from pl to Vx.

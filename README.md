@@ -4,7 +4,7 @@ imasar is a 10-bit, 250 kS/s successive-approximation ADC for a general-purpose 
 
     Vx = VCOM + (32/33)(VMSB - Vin) + (1/33)VLSB
 
-Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is a replica node vxr, so that reset injection and kickback are common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
+Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is a replica node vxr, so that most of the reset injection and kickback is common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
 
 ```
  vrefh ──┬──────────────┐
