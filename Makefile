@@ -49,7 +49,7 @@ runs: sar
 CROSSINGS := ff_low_hot ss_high_cold ss_cold_rc_low ff_hot_rc_high
 crossings: sar
 	for bench in comparator_op latch_resolve plate_settling clockgen_timing hold_droop reset_injection noise boundary; do \
-	  for corner in $(CROSSINGS); do $(SIGNOFF) sim runs/imasar_runs.toml $$bench --corner $$corner | head -1; done; done
+	  for corner in $(CROSSINGS); do $(SIGNOFF) sim runs/imasar_runs.toml $$bench --corner $$corner || exit 1; done; done
 	$(SIGNOFF) sim runs/imasar_runs.toml convert --corner tt --at vin=0,1.5
 	$(PYTHON) scripts/convert_table.py build/signoff/imasar_runs.sim.convert/spec
 

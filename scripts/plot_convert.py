@@ -7,15 +7,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from convert import read_table  # noqa: E402
 
 
 def main(folder, output):
-    path = os.path.join(folder, "convert.dat")
-    with open(path) as handle:
-        header = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    column = {name: data[:, index] for index, name in enumerate(header)}
+    column = read_table(os.path.join(folder, "convert.dat"))
     time = column["time"] * 1e6
     vdd = column["v(clk)"].max()
     code = sum((column[f"v(xdut.code{bit})"] > vdd / 2).astype(int) << bit for bit in range(10))
@@ -26,7 +24,7 @@ def main(folder, output):
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right")
     axes[1].plot(time, column["v(xdut.pm)"], label="pm")
-    axes[1].plot(time, column["v(xdut.sample)"] * 0 + column["v(vin_src)"], "--", label="vin")
+    axes[1].plot(time, column["v(vin_src)"], "--", label="vin")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right")
     axes[2].plot(time, column["v(xdut.comp)"], label="comp")
