@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS := 0.0754395,0.2819824,0.4680176,0.6569824,0.7492676,0.8913574,1.1242676,1.4245605
 
-.PHONY: all sar convert test pytest logic signoff runs crossings clean
+.PHONY: all sar layout convert test pytest logic signoff runs crossings clean
 
 all: convert
 
@@ -19,12 +19,21 @@ build/spice/imasar_sar.spice: build/synth/imasar_sar.json scripts/sar_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/sar_spice.py $< $@
 
+# drawn cells, each written by its own klayout.db script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/imasar_*.py))
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
 # the eight inputs at tt on transistors
 convert: sar
 	$(SIGNOFF) sim signoff/imasar.toml convert --corner tt --at vin=$(INPUTS)
 	$(PYTHON) scripts/convert_table.py build/signoff/imasar.sim.convert/spec
 
-test: sar pytest logic signoff
+test: sar layout pytest logic signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +46,7 @@ logic: sar
 	  tb/imasar_sar_tb.sv build/synth/imasar_sar.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/synth/imasar_sar_gates.vvp | grep -E "^(failures|unknown_outputs) = "
 
-signoff: sar
+signoff: sar layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # design runs outside ci, results in doc/design_notes.rst

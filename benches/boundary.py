@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from wrdata import DataError, read  # noqa: E402
+
 SEGMENTS = 32
 CODES = 1024
 
@@ -17,43 +20,8 @@ BETWEEN_STEPS = 24e-9
 AFTER_LSB_STEP = 40e-9
 
 
-class DataError(Exception):
-    pass
-
-
-def read_wrdata(path, names):
-    """Return the named vectors of an ngspice wrdata file written with wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise DataError(f"{path}: no data")
-
-    header = lines[0]
-    if len(header) % 2:
-        raise DataError(f"{path}: header has {len(header)} columns")
-    try:
-        rows = np.array([[float(field) for field in row] for row in lines[1:]])
-    except ValueError as error:
-        raise DataError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise DataError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(rows)):
-        raise DataError(f"{path}: value not finite")
-
-    # each vector comes as a scale column and a value column
-    vectors = {"scale": rows[:, 0]}
-    for column in range(1, len(header), 2):
-        vectors[header[column]] = rows[:, column]
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise DataError(f"{path}: no column {', '.join(missing)}")
-    return vectors
-
-
-def plate_weights(time, vx, pm, pl):
-    """Weights of pm and pl on vx from the two steps of the transfer."""
+def plate_weights(time, vdiff, pm, pl):
+    """Weights of pm and pl on the comparator's input, vx - vxr, from the two steps of the transfer."""
     if time[0] > BEFORE_MSB_STEP or time[-1] < AFTER_LSB_STEP * (1 - 1e-6):
         raise DataError("transfer does not cover both steps")
 
@@ -64,8 +32,8 @@ def plate_weights(time, vx, pm, pl):
     pl_step = at(pl, AFTER_LSB_STEP) - at(pl, BETWEEN_STEPS)
     if abs(pm_step) < 0.1 or abs(pl_step) < 0.1:
         raise DataError("plate steps missing from the transfer")
-    weight_msb = (at(vx, BETWEEN_STEPS) - at(vx, BEFORE_MSB_STEP)) / pm_step
-    weight_lsb = (at(vx, AFTER_LSB_STEP) - at(vx, BETWEEN_STEPS)) / pl_step
+    weight_msb = (at(vdiff, BETWEEN_STEPS) - at(vdiff, BEFORE_MSB_STEP)) / pm_step
+    weight_lsb = (at(vdiff, AFTER_LSB_STEP) - at(vdiff, BETWEEN_STEPS)) / pl_step
     return weight_msb, weight_lsb
 
 
@@ -88,11 +56,11 @@ def worst(errors):
 
 def main(directory):
     directory = pathlib.Path(directory)
-    taps = read_wrdata(directory / "boundary_taps.txt", ["msb", "lsb"])
-    transfer = read_wrdata(directory / "boundary_transfer.txt", ["v(vx)", "v(pm)", "v(pl)", "v(refh)"])
+    taps = read(directory / "boundary_taps.txt", ["msb", "lsb"])
+    transfer = read(directory / "boundary_transfer.txt", ["v(vx)", "v(vxr)", "v(pm)", "v(pl)", "v(refh)"])
 
     weight_msb, weight_lsb = plate_weights(
-        transfer["scale"], transfer["v(vx)"], transfer["v(pm)"], transfer["v(pl)"]
+        transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
     )
     if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
         raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")

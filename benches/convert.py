@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import DataError
+
 CONVERSION_S = 4e-6
 DATA_DELAY_S = 50e-9
 STROBE_LEAD_S = 1e-9
@@ -14,30 +17,8 @@ COLUMNS = ["time", "v(clk)", "v(done)", *BITS, "v(xdut.vx)", "v(xdut.vxr)",
            "v(vin_src)", "v(vrefh_src)", "i(vvdd)", "i(vvrefh)"]
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_table(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise BenchError(f"{path}: columns missing: {' '.join(missing)}")
-    if len(rows) < 10:
-        raise BenchError(f"{path}: only {len(rows)} rows")
-    try:
-        values = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable row ({error})") from None
-    if values.ndim != 2 or values.shape[1] != len(header):
-        raise BenchError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) < 0):
-        raise BenchError(f"{path}: non-finite value or time running backwards")
-    return {name: values[:, index] for index, name in enumerate(header)}
+    return wrdata.read(path, COLUMNS, single_scale=True, min_rows=10)
 
 
 def rising_edges(time, signal, level):
@@ -49,13 +30,13 @@ def rising_edges(time, signal, level):
 
 def value_at(time, signal, when):
     if when < time[0] or when > time[-1]:
-        raise BenchError(f"no sample at {when:.4g} s")
+        raise DataError(f"no sample at {when:.4g} s")
     return float(np.interp(when, time, signal))
 
 
 def mean_over(time, signal, start, stop):
     if start < time[0] or stop > time[-1]:
-        raise BenchError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+        raise DataError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     y = np.interp(t, time, signal)
@@ -69,7 +50,7 @@ def analyse(table):
 
     done = rising_edges(time, table["v(done)"], half)
     if len(done) == 0:
-        raise BenchError("done never rose")
+        raise DataError("done never rose")
     done_time = done[0]
 
     read_time = done_time + DATA_DELAY_S
@@ -77,7 +58,7 @@ def analyse(table):
     for name in BITS:
         level = value_at(time, table[name], read_time)
         if 0.2 * vdd < level < 0.8 * vdd:
-            raise BenchError(f"{name} at {level:.3f} V is no logic level")
+            raise DataError(f"{name} at {level:.3f} V is no logic level")
         code = 2 * code + (level > half)
 
     vin = float(table["v(vin_src)"][0])
@@ -92,7 +73,7 @@ def analyse(table):
     clock = rising_edges(time, table["v(clk)"], half)
     before = clock[clock < done_time]
     if len(before) < 2:
-        raise BenchError("fewer than two clock edges before done")
+        raise DataError("fewer than two clock edges before done")
     strobe = before[-2] - STROBE_LEAD_S
     margin = value_at(time, table["v(xdut.vxr)"], strobe) - value_at(time, table["v(xdut.vx)"], strobe)
 
@@ -115,7 +96,7 @@ def main():
         return 2
     try:
         figures = analyse(read_table(os.path.join(folder, "convert.dat")))
-    except BenchError as error:
+    except DataError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+from wrdata import DataError
+
 BOLTZMANN = 1.380649e-23
 
 # sampling array and parasitics at vx
@@ -16,39 +19,27 @@ WIRE_CAP = 20e-15
 SWITCH_CAP = 15e-15
 
 
-class InputError(Exception):
-    pass
-
-
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing")
-    if not path.read_text().strip():
-        raise InputError(f"{path} is empty")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise InputError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != columns:
-        raise InputError(f"{path} has shape {table.shape}, expected rows of {columns} columns")
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path} holds a value that is not finite")
-    frequency = table[:, 0]
+    """Frequency and density columns of a headerless wrdata file, as one array."""
+    vectors = wrdata.read(path)
+    if len(vectors) != columns // 2 + 1:
+        raise DataError(f"{path} has {2 * (len(vectors) - 1)} columns, expected {columns}")
+    frequency = vectors["scale"]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise InputError(f"{path} has frequencies that are not positive and rising")
-    for column in range(2, columns, 2):
-        if not np.allclose(table[:, column], frequency):
-            raise InputError(f"{path} has unequal frequency columns")
-    if np.any(table[:, 1::2] < 0) or not np.all(np.any(table[:, 1::2] > 0, axis=0)):
-        raise InputError(f"{path} has a negative or empty density")
+        raise DataError(f"{path} has frequencies that are not positive and rising")
+    densities = [vectors[position] for position in range(1, columns // 2 + 1)]
+    if any(np.any(density < 0) or not np.any(density > 0) for density in densities):
+        raise DataError(f"{path} has a negative or empty density")
+    table = np.empty((len(frequency), columns))
+    table[:, 0::2] = frequency[:, None]
+    table[:, 1::2] = np.column_stack(densities)
     return table
 
 
 def read_figures(path, names):
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"{path} is missing")
+        raise DataError(f"{path} is missing")
     figures = {}
     for line in path.read_text().splitlines():
         name, equals, value = line.partition("=")
@@ -57,10 +48,10 @@ def read_figures(path, names):
         try:
             figures[name.strip()] = float(value)
         except ValueError:
-            raise InputError(f"{path} is garbled at '{line.strip()}'") from None
+            raise DataError(f"{path} is garbled at '{line.strip()}'") from None
     for name in names:
         if name not in figures or not math.isfinite(figures[name]) or figures[name] <= 0:
-            raise InputError(f"{path} lacks a positive {name}")
+            raise DataError(f"{path} lacks a positive {name}")
     return figures
 
 
@@ -90,7 +81,7 @@ def corner_frequency(frequency, gain):
     target = gain[0] / math.sqrt(2)
     below = np.nonzero(gain < target)[0]
     if below.size == 0:
-        raise InputError("the preamp gain never falls 3 dB inside the sweep")
+        raise DataError("the preamp gain never falls 3 dB inside the sweep")
     index = below[0]
     fraction = (math.log(target) - math.log(gain[index - 1])) / (math.log(gain[index]) - math.log(gain[index - 1]))
     return math.exp(math.log(frequency[index - 1]) + fraction * math.log(frequency[index] / frequency[index - 1]))
@@ -142,7 +133,7 @@ def estimate(folder, vrefh, temp):
 def main(folder, vrefh, temp):
     try:
         figures = estimate(folder, vrefh, temp)
-    except InputError as error:
+    except DataError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -61,10 +61,24 @@ def test_weights_from_transfer():
     time = np.array([0, 9e-9, 11e-9, 24e-9, 26e-9, 40e-9])
     pm = np.array([0, 0, 1, 1, 1, 1])
     pl = np.array([0, 0, 0, 0, 2, 2])
-    vx = 0.9 + 0.95 * pm + 0.03 * pl
-    weight_msb, weight_lsb = boundary.plate_weights(time, vx, pm, pl)
+    vxr = 0.9 + 0.02 * pm - 0.004 * pl
+    vx = vxr + 0.95 * pm + 0.03 * pl
+    weight_msb, weight_lsb = boundary.plate_weights(time, vx - vxr, pm, pl)
     assert weight_msb == pytest.approx(0.95)
     assert weight_lsb == pytest.approx(0.03)
+
+
+def test_vxr_moving_with_the_plate_cancels(capsys):
+    # vx and vxr both take 10 mV of the pm step: vx alone would read the ratio 1% low
+    boundary.main(CASES / "boundary_vxr_moves")
+    out = capsys.readouterr().out
+    assert "weight_ratio = 0.031250000" in out
+    assert "step_error_lsb = 0.000000" in out or "step_error_lsb = -0.000000" in out
+    transfer = boundary.read(CASES / "boundary_vxr_moves" / "boundary_transfer.txt")
+    weight_msb, weight_lsb = boundary.plate_weights(
+        transfer["scale"], transfer["v(vx)"], transfer["v(pm)"], transfer["v(pl)"])
+    alone = boundary.worst(boundary.step_errors(IDEAL, IDEAL, weight_lsb / weight_msb, VREFH))
+    assert alone == pytest.approx(0.32, abs=0.01)
 
 
 def test_ideal_case_end_to_end(capsys):

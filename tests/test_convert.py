@@ -82,14 +82,14 @@ def test_vx_range():
 
 
 def test_no_done_fails():
-    with pytest.raises(convert.BenchError, match="done"):
+    with pytest.raises(convert.DataError, match="done"):
         convert.analyse(synthetic(511, done=False))
 
 
 def test_undecided_bit_fails():
     table = synthetic(511)
     table["v(data3)"] = np.full_like(table["time"], 0.9)
-    with pytest.raises(convert.BenchError, match="logic level"):
+    with pytest.raises(convert.DataError, match="logic level"):
         convert.analyse(table)
 
 
@@ -102,7 +102,7 @@ def test_round_trip_through_file(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(convert.BenchError, match="no such file"):
+    with pytest.raises(convert.DataError, match="no such file"):
         convert.read_table(str(tmp_path / "convert.dat"))
 
 
@@ -110,13 +110,13 @@ def test_missing_column_fails(tmp_path):
     table = synthetic(511)
     path = tmp_path / "convert.dat"
     write(path, table, [name for name in table if name != "i(vvrefh)"])
-    with pytest.raises(convert.BenchError, match="columns missing"):
+    with pytest.raises(convert.DataError, match="columns missing"):
         convert.read_table(str(path))
 
 
 def test_garbled_file_fails(tmp_path):
     shutil.copy(os.path.join(ROOT, "tests", "cases", "convert_garbled.dat"), tmp_path / "convert.dat")
-    with pytest.raises(convert.BenchError):
+    with pytest.raises(convert.DataError):
         convert.read_table(str(tmp_path / "convert.dat"))
 
 

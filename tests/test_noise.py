@@ -62,7 +62,7 @@ def test_single_pole_corner():
 
 def test_flat_gain_has_no_corner():
     frequency = np.logspace(3, 10, 141)
-    with pytest.raises(noise.InputError):
+    with pytest.raises(noise.DataError):
         noise.corner_frequency(frequency, np.full_like(frequency, 4.0))
 
 
