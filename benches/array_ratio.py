@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""LSB weight of the capacitor array against 1/32 of its MSB weight, from the transfer that array_ratio.sp writes."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from boundary import plate_weights  # noqa: E402
+from wrdata import DataError, read  # noqa: E402
+
+RATIO = 32
+
+
+def ratio_error_lsb(weight_msb, weight_lsb):
+    """Error of the LSB span against one MSB step, 32 LSB x (32 wl/wm - 1)."""
+    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
+        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+    return RATIO * (RATIO * weight_lsb / weight_msb - 1)
+
+
+def main(directory):
+    transfer = read(pathlib.Path(directory) / "array_transfer.txt", ["v(vx)", "v(vxr)", "v(pm)", "v(pl)"])
+    weight_msb, weight_lsb = plate_weights(
+        transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
+    )
+    error = ratio_error_lsb(weight_msb, weight_lsb)
+    print(f"weight_msb = {weight_msb:.9f}")
+    print(f"weight_lsb = {weight_lsb:.9f}")
+    print(f"lsb_weight_ratio = {error:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except DataError as error:
+        print(f"array_ratio.py: {error}", file=sys.stderr)
+        sys.exit(1)
