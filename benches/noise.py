@@ -87,8 +87,9 @@ def corner_frequency(frequency, gain):
     return math.exp(math.log(frequency[index - 1]) + fraction * math.log(frequency[index] / frequency[index - 1]))
 
 
-def attenuation(parasitic):
-    return MSB_UNITS * UNIT_CAP / (ALL_UNITS * UNIT_CAP + parasitic)
+def attenuation(parasitic, array_weight=MSB_UNITS / ALL_UNITS):
+    """Weight of pm on vx once the array's own weight is loaded by the parasitic outside it."""
+    return 1 / (1 / array_weight + parasitic / (MSB_UNITS * UNIT_CAP))
 
 
 def estimate(folder, vrefh, temp):
@@ -96,7 +97,7 @@ def estimate(folder, vrefh, temp):
     preamp = read_table(folder / "noise_preamp.txt", 4)
     latch = read_table(folder / "noise_latch.txt", 2)
     resistor = read_table(folder / "noise_resistor.txt", 2)
-    figures = read_figures(folder / "noise_figures.txt", ("window_ns", "input_cap_ff", "resistor_ohm"))
+    figures = read_figures(folder / "noise_figures.txt", ("window_ns", "input_cap_ff", "resistor_ohm", "array_weight"))
 
     frequency, output, referred = preamp[:, 0], preamp[:, 1], preamp[:, 3]
     gain = output[0] / referred[0]
@@ -108,7 +109,7 @@ def estimate(folder, vrefh, temp):
 
     vx = math.hypot(preamp_vx, latch_input / gain)
     parasitic = figures["input_cap_ff"] * 1e-15 + WIRE_CAP + SWITCH_CAP
-    weight = attenuation(parasitic)
+    weight = attenuation(parasitic, figures["array_weight"])
     vin = vx / weight
     lsb = vrefh / 1024
 
@@ -123,6 +124,7 @@ def estimate(folder, vrefh, temp):
         "latch_at_vx_uv": latch_input / gain * 1e6,
         "vx_noise_uv": vx * 1e6,
         "parasitic_ff": parasitic * 1e15,
+        "array_weight": figures["array_weight"],
         "attenuation": weight,
         "input_noise_uv": vin * 1e6,
         "input_noise_lsb": vin / lsb,

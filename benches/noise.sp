@@ -44,6 +44,14 @@ xclk clock_r 0 0 vdd vdd lclk sky130_fd_sc_hd__inv_1
 xlatw outp_w outn_w lclk comp_w vdd 0 imasar_latch
 .ic v(xlatw.q)=0 v(xlatw.qb)={vdd}
 
+* weight of the drawn array on vx - vxr, pm driven, pl and pr at vrefl
+* the 1 tohm paths only set the dc level of the floating plates
+varray_pm array_pm 0 dc 0 ac 1
+xarray array_pm 0 0 array_vx array_vxr 0 imasar_cap_array
+varray_com array_com 0 dc {vcom}
+rarray_vx array_vx array_com 1e12
+rarray_vxr array_vxr array_com 1e12
+
 * poly resistor noise check
 ires 0 res_top dc 10u ac 1
 xres res_top 0 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -74,8 +82,10 @@ wrdata noise_resistor.txt onoise_spectrum
 * input capacitance at vx
 ac lin 1 1meg 1meg
 let input_cap_ff = abs(imag(i(vxw)))/(2*pi*1meg)*1e15
-print input_cap_ff
+let array_weight = real(v(array_vx) - v(array_vxr))
+print input_cap_ff array_weight
 print input_cap_ff >> noise_figures.txt
+print array_weight >> noise_figures.txt
 
 * window from tail on to the regenerating nodes leaving reset
 save vdd xlatw.lclk_b xlatw.xp

@@ -70,6 +70,10 @@ def test_attenuation_of_the_array():
     unit = 2e-15 * 3.65**2
     assert noise.attenuation(0) == pytest.approx(32 / 33)
     assert noise.attenuation(50e-15) == pytest.approx(32 * unit / (33 * unit + 50e-15))
+    # a drawn array with 30 fF of its own at vx, then 50 fF outside it
+    drawn = 32 * unit / (33 * unit + 30e-15)
+    assert noise.attenuation(0, drawn) == pytest.approx(drawn)
+    assert noise.attenuation(50e-15, drawn) == pytest.approx(32 * unit / (33 * unit + 80e-15))
 
 
 # whole estimate
@@ -125,7 +129,7 @@ def test_empty_spectrum_fails(tmp_path):
 
 def test_garbled_figures_fail(tmp_path):
     folder = flat_copy(tmp_path)
-    (folder / "noise_figures.txt").write_text("resistor_ohm = 1e4\ninput_cap_ff = 36\nwindow_ns = nan\n")
+    (folder / "noise_figures.txt").write_text("resistor_ohm = 1e4\ninput_cap_ff = 36\nwindow_ns = nan\narray_weight = 0.97\n")
     assert noise.main(folder, 1.5, 27) == 1
 
 
