@@ -1,7 +1,8 @@
-"""Figures of one transistor-level conversion, read from the deck's wrdata file."""
+"""Figures of one conversion, the analog on transistors and the logic co-simulated, read from the deck's wrdata file."""
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -13,8 +14,20 @@ CONVERSION_S = 4e-6
 DATA_DELAY_S = 50e-9
 STROBE_LEAD_S = 1e-9
 BITS = [f"v(data{i})" for i in range(9, -1, -1)]
-COLUMNS = ["time", "v(clk)", "v(done)", *BITS, "v(xdut.vx)", "v(xdut.vxr)",
-           "v(vin_src)", "v(vrefh_src)", "i(vvdd)", "i(vvrefh)"]
+CODES = [f"v(code{i})" for i in range(9, -1, -1)]
+LOGIC_INPUTS = {"clk_sar": "v(clk_sar)", "rst_n": "v(rst_n)", "start": "v(start)", "comp": "v(comp)"}
+COLUMNS = ["time", "v(clk)", "v(done)", *BITS, "v(xdut.vx)", "v(xdut.vxr)", "v(xdut.lclk)",
+           *LOGIC_INPUTS.values(), "v(sample)", *CODES, "v(vin_src)", "v(vrefh_src)", "i(vvdd)", "i(vvrefh)"]
+SETTLED_S = 20e-9
+MIN_RAMP_S = 20e-12
+MAX_RAMP_S = 5e-9
+LOGIC_MINUTES = 20
+LOGIC_TAIL_S = 10e-9
+LOGIC_CORNERS = ["tt"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SAR_NETLIST = os.path.join(ROOT, "build", "spice", "imasar_sar.spice")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                         "sky130_fd_sc_hd.spice")
 
 
 def read_table(path):
@@ -26,6 +39,11 @@ def rising_edges(time, signal, level):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crossings(time, signal, level):
+    above = signal > level
+    return time[1:][above[:-1] != above[1:]]
 
 
 def value_at(time, signal, when):
@@ -43,6 +61,46 @@ def mean_over(time, signal, start, stop):
     return float(np.trapezoid(y, t) / (stop - start))
 
 
+def level(table, name, when, vdd):
+    value = value_at(table["time"], table[name], when)
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise DataError(f"{name} at {value:.3f} V is no logic level at {when * 1e9:.1f} ns")
+    return int(value > vdd / 2)
+
+
+def edges(table):
+    """Logic state after each clk_sar edge from reset, and each latch decision, for comparing runs."""
+    time = table["time"]
+    vdd = float(np.max(table["v(clk)"]))
+    half = vdd / 2
+    release = rising_edges(time, table["v(rst_n)"], half)
+    if len(release) == 0:
+        raise DataError("rst_n never rose")
+    clock = rising_edges(time, table["v(clk_sar)"], half)
+    clock = clock[clock > release[0]]
+    states = []
+    for edge in clock:
+        when = edge + SETTLED_S
+        if when > time[-1]:
+            break
+        code = 0
+        for name in CODES:
+            code = 2 * code + level(table, name, when, vdd)
+        states.append((code, level(table, "v(sample)", when, vdd), level(table, "v(done)", when, vdd)))
+
+    # the set-reset latch holds through the low phase, so comp moves at most once a cycle
+    latch = rising_edges(time, table["v(xdut.lclk)"], half)
+    moves = crossings(time, table["v(comp)"], half)
+    decisions = []
+    for start, stop in zip(latch, [*latch[1:], time[-1]]):
+        count = int(np.sum((moves > start) & (moves <= stop)))
+        if count > 1:
+            raise DataError(f"comp changed {count} times in the latch cycle from {start * 1e9:.1f} ns")
+        if start + SETTLED_S <= time[-1]:
+            decisions.append(level(table, "v(comp)", start + SETTLED_S, vdd))
+    return states, decisions
+
+
 def analyse(table):
     time = table["time"]
     vdd = float(np.max(table["v(clk)"]))
@@ -56,10 +114,7 @@ def analyse(table):
     read_time = done_time + DATA_DELAY_S
     code = 0
     for name in BITS:
-        level = value_at(time, table[name], read_time)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise DataError(f"{name} at {level:.3f} V is no logic level")
-        code = 2 * code + (level > half)
+        code = 2 * code + level(table, name, read_time, vdd)
 
     vin = float(table["v(vin_src)"][0])
     vrefh = float(table["v(vrefh_src)"][0])
@@ -77,26 +132,179 @@ def analyse(table):
     strobe = before[-2] - STROBE_LEAD_S
     margin = value_at(time, table["v(xdut.vxr)"], strobe) - value_at(time, table["v(xdut.vx)"], strobe)
 
+    # the co-simulated logic starts from 0 and takes its reset state about 1 ns in, so vx is
+    # taken over the conversion alone
+    window = (time >= done_time - CONVERSION_S) & (time <= done_time)
+    vx = table["v(xdut.vx)"][window]
+
+    states, decisions = edges(table)
+    done_edge = next((index for index, state in enumerate(states, 1) if state[2]), 0)
+
     return {
         "code": code,
         "ideal_code": ideal,
         "code_error_lsb": code - ideal,
-        "supply_current_ua": supply * 1e6,
-        "vx_min_v": float(np.min(table["v(xdut.vx)"])),
-        "vx_max_v": float(np.max(table["v(xdut.vx)"])),
+        "core_supply_current_ua": supply * 1e6,
+        "vx_min_v": float(np.min(vx)),
+        "vx_max_v": float(np.max(vx)),
         "bit0_margin_mv": margin * 1e3,
         "done_time_us": done_time * 1e6,
+        "done_clock_edges": done_edge,
+        "comp_decisions": len(decisions),
     }
 
 
-def main():
+def ramps(time, signal, vdd):
+    """A logic waveform as ramps between 0 and vdd, each centred on a crossing of vdd/2 and as steep as it."""
+    above = signal > vdd / 2
+    points = [(float(time[0]), vdd if above[0] else 0.0)]
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        step = signal[index + 1] - signal[index]
+        span = time[index + 1] - time[index]
+        middle = time[index] + (vdd / 2 - signal[index]) / step * span
+        width = min(max(vdd * span / abs(step), MIN_RAMP_S), MAX_RAMP_S)
+        if middle - width / 2 <= points[-1][0]:
+            raise DataError(f"edges {points[-1][0] * 1e9:.3f} ns and {middle * 1e9:.3f} ns overlap")
+        points += [(middle - width / 2, points[-1][1]), (middle + width / 2, vdd if above[index + 1] else 0.0)]
+    if points[-1][0] < time[-1]:
+        points.append((float(time[-1]), points[-1][1]))
+    return points
+
+
+def logic_deck(table, stop, header, netlist):
+    """The gate netlist on transistors under the clk_sar, rst_n, start and comp of one conversion."""
+    lines = ["imasar_sar gate netlist under the inputs of one conversion",
+             f'.include "{header}"', f'.include "{netlist}"',
+             ".options num_threads=1 klu",
+             "vlogic vdd_logic 0 {vdd}"]
+    vdd = float(np.max(table["v(clk)"]))
+    for node, column in LOGIC_INPUTS.items():
+        points = ramps(table["time"], table[column], vdd)
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {time:.6e} {value:.4f}" for time, value in points]
+        lines.append("+ )")
+    outputs = " ".join(["sample", *(f"code{i}" for i in range(9, -1, -1)), *(f"data{i}" for i in range(9, -1, -1)), "done"])
+    lines += [f"xsar clk_sar rst_n start comp {outputs} vdd_logic 0 imasar_sar",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 2n {stop:.6e}", "wrdata logic.dat i(vlogic)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_header(folder):
+    """The models, temperature and parameters of this run, as they head its deck."""
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if header and os.path.isfile(header):
+        return header
+    # signoff writes no header file for a deck bench's post, so take the lines that head run.sp
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        raise DataError(f"{deck}: no such file, so the logic run has no models")
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    if ".include cells.spice" not in lines:
+        raise DataError(f"{deck}: no cells line after the header")
+    path = os.path.join(folder, "logic_header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[1:lines.index(".include cells.spice")]) + "\n")
+    return path
+
+
+def subcircuits(text):
+    blocks, name, lines = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            name, lines = words[1], []
+        if name:
+            lines.append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                blocks[name] = "\n".join(lines)
+                name = None
+    return blocks
+
+
+def logic_netlist(folder):
+    """The gate netlist of the logic and the kit cells that it uses, in one file."""
+    if not os.path.isfile(SAR_NETLIST):
+        raise DataError(f"{SAR_NETLIST}: no such file (make sar)")
+    if not os.path.isfile(KIT_CELLS):
+        raise DataError(f"{KIT_CELLS}: no such file")
+    with open(SAR_NETLIST) as handle:
+        sar = handle.read()
+    if "imasar_sar" not in subcircuits(sar):
+        raise DataError(f"{SAR_NETLIST} defines no imasar_sar")
+    with open(KIT_CELLS) as handle:
+        kit = subcircuits(handle.read())
+    used = sorted({words[-1] for words in map(str.split, sar.splitlines()) if words and words[0].lower().startswith("x")})
+    unknown = [name for name in used if name not in kit]
+    if unknown:
+        raise DataError(f"{SAR_NETLIST} uses cells that the kit lacks: {' '.join(unknown)}")
+    path = os.path.join(folder, "logic_cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join([*(kit[name] for name in used), sar]) + "\n")
+    return path
+
+
+def logic_current(table, folder, start, stop, end):
+    deck = os.path.join(folder, "logic.sp")
+    with open(deck, "w") as handle:
+        handle.write(logic_deck(table, end, deck_header(folder), logic_netlist(folder)))
+    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=LOGIC_MINUTES * 60)
+    with open(os.path.join(folder, "logic.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise DataError(f"the logic run failed, see {folder}/logic.log")
+    logic = wrdata.read(os.path.join(folder, "logic.dat"), ["i(vlogic)"], single_scale=True, min_rows=10)
+    return -mean_over(logic["time"], logic["i(vlogic)"], start, stop)
+
+
+def compare(first, second):
+    """Print two runs' logic states edge by edge; the count of differing edges and decisions."""
+    states = [edges(table) for table in (first, second)]
+    differences = 0
+    print(f"{'edge':>4} {'code':>5} {'sample':>6} {'done':>4}   {'code':>5} {'sample':>6} {'done':>4}")
+    for index in range(max(len(states[0][0]), len(states[1][0]))):
+        pair = [run[0][index] if index < len(run[0]) else None for run in states]
+        mark = "" if pair[0] == pair[1] else "  differs"
+        differences += bool(mark)
+        cells = [f"{state[0]:>5} {state[1]:>6} {state[2]:>4}" if state else f"{'-':>17}" for state in pair]
+        print(f"{index + 1:>4} {cells[0]}   {cells[1]}{mark}")
+    decisions = [run[1] for run in states]
+    count = min(len(decisions[0]), len(decisions[1]))
+    unequal = [index + 1 for index in range(count) if decisions[0][index] != decisions[1][index]]
+    unequal += list(range(count + 1, max(len(decisions[0]), len(decisions[1])) + 1))
+    print("comp " + "".join(map(str, decisions[0])))
+    print("comp " + "".join(map(str, decisions[1])))
+    if unequal:
+        print(f"comp differs in latch cycles {' '.join(map(str, unequal))}")
+    return differences + len(unequal)
+
+
+def main(arguments):
+    if arguments[:1] == ["compare"]:
+        if len(arguments) != 3:
+            print("usage: convert.py compare FIRST_DIR SECOND_DIR", file=sys.stderr)
+            return 2
+        try:
+            return 1 if compare(*(read_table(os.path.join(folder, "convert.dat")) for folder in arguments[1:])) else 0
+        except DataError as error:
+            print(f"convert: {error}", file=sys.stderr)
+            return 1
+
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("convert: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = analyse(read_table(os.path.join(folder, "convert.dat")))
-    except DataError as error:
+        table = read_table(os.path.join(folder, "convert.dat"))
+        figures = analyse(table)
+        if os.environ.get("SIGNOFF_CORNER") in LOGIC_CORNERS:
+            stop = figures["done_time_us"] * 1e-6
+            logic = logic_current(table, folder, stop - CONVERSION_S, stop, stop + LOGIC_TAIL_S)
+            figures["logic_supply_current_ua"] = logic * 1e6
+            figures["supply_current_ua"] = figures["core_supply_current_ua"] + logic * 1e6
+    except (DataError, OSError, subprocess.SubprocessError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -105,4 +313,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

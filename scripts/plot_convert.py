@@ -16,7 +16,7 @@ def main(folder, output):
     column = read_table(os.path.join(folder, "convert.dat"))
     time = column["time"] * 1e6
     vdd = column["v(clk)"].max()
-    code = sum((column[f"v(xdut.code{bit})"] > vdd / 2).astype(int) << bit for bit in range(10))
+    code = sum((column[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(10))
 
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6.5))
     axes[0].plot(time, column["v(xdut.vx)"], label="vx")
@@ -27,8 +27,8 @@ def main(folder, output):
     axes[1].plot(time, column["v(vin_src)"], "--", label="vin")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right")
-    axes[2].plot(time, column["v(xdut.comp)"], label="comp")
-    axes[2].plot(time, column["v(xdut.sample)"], label="sample")
+    axes[2].plot(time, column["v(comp)"], label="comp")
+    axes[2].plot(time, column["v(sample)"], label="sample")
     axes[2].plot(time, column["v(done)"], label="done")
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper right")
