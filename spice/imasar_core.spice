@@ -1,6 +1,7 @@
 .subckt imasar_core vin vrefh vrefl vcom clk clk_sar comp sample code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * reference wiring, 0.5 ohm and 0.1 pf to each string
+* the 0.5 ohm includes the string's own 0.15 ohm feed, which capacitance-only extraction drops
 rrhm vrefh rhm 0.5
 rrlm vrefl rlm 0.5
 rrhl vrefh rhl 0.5
@@ -19,6 +20,7 @@ xtl rll tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tl16 t
 * sampling network
 xsw vin msb lsb vrefl vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd vss imasar_switches
 xcap pm pl vrefl vx vxr vss imasar_cap_array
+* routing between the switches, the preamp and the array's ports; the array's own wiring is in its extraction
 cwpm pm vss 30f
 cwpl pl vss 10f
 cwvx vx vss 20f
