@@ -10,11 +10,11 @@ from wrdata import DataError
 
 BOLTZMANN = 1.380649e-23
 
-# sampling array and parasitics at vx
+# sampling array and parasitics at vx; the routing outside the array is the parent's cwvx
 UNIT_CAP = 2e-15 * (3.5 + 0.15) ** 2
 MSB_UNITS = 32
 ALL_UNITS = 33
-WIRE_CAP = 20e-15
+WIRE_CAP = 5e-15
 # junctions and overlap of the 16 um nfet and 4 um pfet reset switch on vx
 SWITCH_CAP = 15e-15
 

@@ -30,6 +30,9 @@ Latch pair noise
 Latch sign wrong at ff_hot with reltol 1e-4
    In run latch_resolve at ff_hot both 0.15 mV cases came out with the wrong sign at reltol 1e-4, whatever the starting state, while 0.3 mV resolved. Both are right at reltol 1e-5 or with a finer time step, so the error is numerical. That run sets reltol 1e-5 and says why. The convert bench's last decision has 0.7 mV at Vx, above this threshold, and run convert_reltol checks it at 1e-5.
 
+Code flipped by the solver at 0.7492676 V
+   Run convert_reltol on the schematic string and array gave code 511 at reltol 1e-4 and 512 at 1e-5, with bit-0 margins of +1.284 mV and -1.237 mV. The MSB decision at that input has only 0.004 mV and 0.045 mV left at its strobe, because the reset offset (0.50 LSB at tt) puts the code centre near a transition, so the latch decided differently and every later decision followed. On the extracted cells, which the sign-off simulates, both settings give the same codes and the margins agree within 0.031 mV at 0.7492676 V, 0.0754395 V and 0.2819824 V. The cause is the reset offset, listed as ``reset_offset``.
+
 Set-reset latch metastable after .op
    A failed operating point left the NAND set-reset latch between its states, drawing about 90 uA at ff_hot. The comparator benches set its nodes with ``.nodeset`` or ``.ic``.
 
@@ -41,6 +44,18 @@ Converter transient too slow
 
 Flip-flops racing through on a slow clock
    A 98 kOhm res_high_po and a 206 fF MIM capacitor before an inverter gave the wanted delay, but the SAR then changed state away from its clock edges, for example sample fell at edge 3 and code bits moved at falling edges of clk_sar. The slow ramp left the flip-flops' master and slave open together. The RC delay was dropped for the loaded delay cells above, whose edges are under 3 ns, and a run of the SAR with the clock generator then gave the right sequence (sample falling at edge 5, done at edge 16).
+
+Conversion at ten CPU-minutes
+   One conversion on transistors cost 569 s of one core at tt and 700 s at ss_cold, 98% of it in the transient, so the 32 conversions of a sign-off run came to about 340 CPU-minutes, 170 minutes on a 2-core CI machine. At ss_cold ``rusage all`` gave 405 s of device load, 178 s of factor and 69 s of solve over 8,033 time points. The SAR logic's 1,280 transistors were about two thirds of the devices. The convert bench now runs rtl/imasar_sar.sv itself in Icarus inside the transient through d_cosim, with KLU, and every analog block, the clock generator and the trees' predecode stay on transistors. The logic's 22 outputs reach the analog through a dac_bridge with 0.2 ns edges and a sky130_fd_sc_hd__buf_1 each, the size of the flip-flops that drive them in the gate netlist. clk_sar, rst_n, start and comp each keep the load of the gate netlist's input pins (48.3 fF, 96.7 fF, 21.7 fF and 19.5 fF, the sums of the tt Liberty pin capacitances, typed into the deck). The reset is 250 ns, so that reset and sampling together still last 1.375 us. At tt ngspice now takes 83.8 s (device load 55.2 s, factor 10.9 s, solve 3.1 s, 9,894 accepted points) and at ss_cold 103.9 s. The logic's own current at tt comes from a second ngspice run of the gate netlist on transistors, driven by ramps rebuilt from that conversion's own clk_sar, rst_n, start and comp, and adds 1.6 uA. ``supply_current_ua`` is printed only where that run is made (tt, the row's one corner), and ``core_supply_current_ua`` at every corner.
+
+Time points doubled under XSPICE
+   The first co-simulated deck took 17,214 time points at tt against 7,962 before. XSPICE devices set trtol to 1, and ``.options trtol=7`` does not undo it. ``set xtrtol=7`` in ``.control`` restores the default of a deck without them, and the run takes 9,894 points.
+
+Co-simulated logic never reset
+   d_cosim passes no event for an input that keeps its starting level, so rst_n held low from time 0 never fired the asynchronous reset. The outputs sat at sample = 0 and code = 0 until the first clk_sar edge, and Vx was kicked to 1.395 V. A wrapper (tb/imasar_sar_cosim.sv) holds the reset input high for the first 1 ps, which gives rst_n its falling edge, as the operating point does for the transistor flip-flops. The logic's outputs are still 0 for about 1 ns at the start, so vx_min_v and vx_max_v are taken over the conversion, from done - 4 us to done.
+
+Lost clk_sar edges at ss_cold
+   At ss_cold at 0.983642578 V, with the SAR on transistors and trapezoidal integration, the step counter stayed at 1 across one or two clk_sar edges after reset, so done came late and the run ended without it. clk_sar rang by about 2 mV around vdd after its edges, the mark of trapezoidal integration on nodes that carry almost no capacitance (the kit cells' netlists give no junction areas). The convert deck now integrates with gear and KLU, clk_sar carries the flip-flops' pin load, and the run stops 85 ns after the done that a correct conversion raises, so a lost edge fails it with "done never rose". ``make edges`` converts that input at ss_cold and then compares a 2.5 us run with a 0.2 ns maximum step edge by edge: code 512, 512, 768, 640, 704, 672 after edges 4 to 9 in both, comp 0000001010 in both, and the whole conversion gives 671, the ideal code, with done at the 16th edge. Trapezoidal integration with KLU also matched the fine step in the co-simulated deck and was about 30% cheaper, and gear was kept because it is what cured the transistor flip-flops. Every convert run prints done_clock_edges (16) and comp_decisions (17), and fails if comp moves twice in one latch cycle.
 
 SAR logic
 ---------
@@ -57,10 +72,31 @@ Power-gating cell in the netlist
 Offset from the reset injection
    The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It is within the code rows, but it uses the whole 0.5 LSB offset budget at tt, and no fix has been tried yet.
 
+Layout
+------
+
+Sub-resistor width off the kit's grid
+   The string's 4 um sub-resistors are not one of the widths at which the kit characterises res_high_po (0.35, 0.69, 1.41, 2.85 and 5.73 um). At 2.85 um the segment sigma comes to about 0.14%, so the sub-resistor is now 5.73 um by 50.25 um, 730 Ohm a segment of four at tt and 0.065% segment sigma. Magic extracts this width as ``sky130_fd_pr__res_high_po_5p73`` with only a length, so the schematic names that device. The drawn marker length is the length that Magic extracts.
+
+Reference feeds over budget
+   The first string layout brought vrefl and vrefh about 14 um sideways on met2 to the end links, about 0.86 Ohm, which alone exceeds the 0.5 Ohm allowed for the reference wiring. The feeds now leave downward from the outer half of each end link, about 0.15 Ohm from the cell edge to the tap point.
+
+String bench with no netlist
+   signoff refused the first string-step bench because it never read ``$SIGNOFF_NETLIST``. ``benches/string_steps.py`` now reads it and fails when the drawn resistor lengths differ from the netlist's, so the figure always belongs to the netlist that is signed off.
+
+Replica plates coupled to pm tracks
+   In the first array layout the pm tracks on met2 ran in the gaps between rows, where the next row's vxr line still reached them: 0.108 fF from pm to vxr against 0.07 fF. Moving the tracks under their own plates gave 0.078 fF, and moving the pm risers to the inner side of the dummy columns, away from the vxr lines beyond the ring, gave 0.049 fF in the extracted netlist.
+
+Top-plate lines couple to every bottom plate
+   Magic does not treat capm as a shield between met4 and met3, so a met4 line over a unit counts about 0.58 fF to that unit's own bottom plate. Every active unit therefore carries the same length of row line over it, and the pl unit sits where the line runs past on both sides, as over every pm unit. The extracted netlist gives 0.587 fF from pl to Vx, of which 0.0013 fF does not scale with the pm units' 0.5855 fF each. The array's own row reads -0.011 LSB at tt.
+
+Couplings of the extracted array
+   The extracted netlist of the array (``signoff extract signoff/imasar_cap_array.toml``) was read for every capacitance into Vx and vxr. Into Vx: pm 18.74 fF (0.5855 fF for each of the 32 units), pl 0.587 fF, pr 0.182 fF, vss 40.1 fF. Into vxr: pr 19.28 fF, pm 0.049 fF, pl 0.012 fF, vss 35.7 fF. Between Vx and vxr there are 4.87 fF where the trunks cross. pl to vxr and pm to vxr stay under 0.07 fF. pr sits at vrefl and moves no weight, and the couplings to vss and between the two nodes scale both weights alike.
+
 Runs outside CI
 ---------------
 
-These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or ``runs/imasar_reltol.toml`` for reltol 1e-5), on the schematic. ``make runs`` repeats the first four at tt and ss_cold, and ``make crossings`` runs each block's shortest bench at the crossings that the ranges allow.
+These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or ``runs/imasar_reltol.toml`` for reltol 1e-5). The runs down to the crossings were made on the schematic of every cell, with the first string of 4 um sub-resistors and the SAR on transistors. The runs after them simulate the drawn string and array as extracted and the co-simulated logic, as the sign-off does. ``make runs`` repeats the first four at tt and ss_cold, ``make crossings`` runs each block's shortest bench at the crossings that the ranges allow, and ``make edges`` repeats the edge check.
 
 .. list-table::
    :header-rows: 1
@@ -102,32 +138,69 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
    * - crossings
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
      - Every block bench above, noise and boundary work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.156 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.009 LSB, and the reset offset at most 0.93 mV (ff_low_hot).
+   * - boundary, extracted, 30 samples
+     - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
+     - Mean plus 3 sigma of the worst step 0.243, 0.236, 0.245 and 0.235 LSB, against 0.4 LSB (means 0.043 to 0.048 LSB, sigma 0.064 to 0.066 LSB).
+   * - convert, extracted
+     - tt
+     - 0.7492676 V converts to 511, the ideal code, with 0.987 mV at the bit-0 strobe and Vx from 0.30 to 1.49 V.
+   * - convert_reltol, extracted
+     - tt
+     - Bit-0 margins at reltol 1e-4 and 1e-5: 0.987 and 1.018 mV at 0.7492676 V, 0.850 and 0.881 mV at 0.0754395 V, -0.343 and -0.311 mV at 0.2819824 V, every code alike. On the schematic cells the codes at 0.7492676 V differ (see the note on the solver).
+   * - edges (``make edges``)
+     - ss_cold
+     - 0.983642578 V converts to 671, the ideal code, with done at the 16th clk_sar edge. Over 2.5 us the deck's settings and a 0.2 ns maximum step agree at every clk_sar edge and every latch decision.
+   * - ringing of the other transient decks
+     - ss_cold
+     - Sign changes of each node's step after each edge, the mark of trapezoidal ringing: none above 0.2 mV on the clocks of clockgen_timing. comp rings by 3.6 mV in comparator_op, where it has no load, comp_neg by 0.28 mV in latch_resolve, and clk and sample by 0.6 and 1.35 mV in sar_smoke, where done still comes at edge 16 with the right codes. rst and smp move by 1 to 11 mV in hold_droop and reset_injection with only 2 or 3 sign changes, which is coupling, not ringing. None of these decks decides a figure of the specification.
 
-One-core time of each bench
----------------------------
+Simulation time
+---------------
 
-Times are wall-clock for one ngspice run on one core, measured while other runs shared the machine.
+CI has 120 minutes and its machine can have as few as 2 cores, so everything that CI runs must fit in about 200 CPU-minutes. The figures below are user plus system time. ngspice's own split comes from ``rusage all`` at the end of the convert deck's ``.control``. The others are the CPU time of one ``signoff sim`` command, measured while other runs shared the machine, which moved them by up to 25%.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Run
      - tt
      - ss_cold
-   * - convert, one input
-     - 9 min (14 min beside other work)
-     - 9 min
-   * - boundary, one sample
-     - 1.6 s
-     - 2.0 s
-   * - boundary, 30 samples
-     - 4.1 s
-     - 6.0 s
+     - ss_hot
+     - ff_hot
+   * - convert, one input, SAR on transistors, ngspice alone
+     - 569 s
+     - 700 s
+     -
+     -
+   * - convert, one input, SAR co-simulated, ngspice alone
+     - 83.8 s
+     - 103.9 s
+     -
+     -
+   * - convert, one input, SAR co-simulated, whole command (tt with the logic's own run)
+     - 118.6 s
+     - 94.9 s
+     - 88.4 s
+     - 107.4 s
+   * - boundary, extracted, 30 samples
+     -
+     - 16.6 s
+     -
+     -
    * - noise
-     - 2.7 s
-     - 2.4 s
-   * - logic (Icarus)
-     - 0.5 s
-     - no corner
+     -
+     -
+     - 2.1 s
+     -
+   * - imasar_string, whole run of its configuration
+     - 15.6 s
+     -
+     -
+     -
+   * - imasar_cap_array, whole run of its configuration with its fault
+     - 12.6 s
+     -
+     -
+     -
 
-The convert bench dominates. ``signoff run signoff/imasar.toml`` takes its 32 conversions eight at a time and took 40 minutes in all, over the 30 minutes that CI aims at. Most of a conversion's time goes to the SAR's and the trees' standard cells, and about two minutes of each run to ngspice's expansion of the kit's device subcircuits.
+The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. @CITOTAL@

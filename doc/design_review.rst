@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -47,14 +47,14 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The boundary budget spent all of its 0.4 LSB on mismatch, leaving nothing for systematic error or stray coupling from pl to Vx.
      - major
      - Four parallel sub-resistors a segment and 3.5 um capacitor units, so that mismatch takes about 0.2 LSB. Stray pl-to-vx coupling at most 0.07 fF.
-     - The boundary row with 30 samples, on the extracted strings and array. A layout fault that runs a pl strap beside Vx.
-     - schematic done; extraction and the layout fault wait for the layout
+     - The boundary row with 30 samples, on the extracted strings and array. The layout fault pl_strap_beside_vx, which runs a pl strap beside Vx and fails the boundary row and the array's own row.
+     - done
    * - R7
      - The CPU budget counted only the convert bench, so a whole run was about 43 minutes on 8 cores.
      - major
      - Faults aimed at short rows. Each bench's time measured and recorded.
      - One-core time of each bench at tt and ss_cold, in the design notes.
-     - done for the benches built so far; a whole run takes 40 minutes, over the aim
+     - done for the benches built so far (see R18 for the whole run)
    * - R8
      - The strings' 130 uA flows through the reference, and 10 Ohm in vrefh moves the threshold at 972.5 LSB by 0.82 LSB.
      - major
@@ -65,8 +65,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A configuration of kind models runs no DRC, LVS or extraction, so the drawn strings and array would never be checked.
      - major
      - Each drawn leaf gets a configuration of kind analog, and its layout key with parasitics = "c" in the models configuration.
-     - signoff run on each configuration in CI, and the layout fault.
-     - open: the layout is not drawn
+     - ``signoff/imasar_string.toml`` and ``signoff/imasar_cap_array.toml`` in CI, and the layout fault.
+     - done
    * - R10
      - The last decision has only 0.71 mV at Vx, while the default reltol of 1e-3 allows about 0.9 mV on a 0.9 V node.
      - major (risk)
@@ -88,6 +88,55 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - S2
      - Capacitance-only extraction hides the wiring resistance of the strings. 9 Ohm in one link between segments moves an MSB step by 0.4 LSB, and a folded string can easily have 10 Ohm in a met1 link.
      - major
-     - The layout of each string must give every link between segments and its contacts, and the netlist that the boundary row simulates must carry that resistance, by extracting resistance on the strings or by adding each drawn link's computed resistance.
-     - The boundary row on the extracted strings with their link resistance.
-     - open: the layout is not drawn
+     - Every step from tap to tap, the end steps included, crosses the same drawn tile and link, so the wiring resistance is equal in every step by construction and scales the MSB steps and the LSB span alike. Its largest difference between steps is counted from the drawing (see R13).
+     - The string's own row, step_wiring_spread, in ``signoff/imasar_string.toml``.
+     - done
+   * - R12
+     - The boundary bench took both weights from Vx alone, while the comparator decides on Vx - vxr. 0.3 fF from a vxr strap along pl moves every MSB step by 0.36 LSB, and the row would read 0.
+     - critical
+     - Both weights come from the step of Vx - vxr, with pr at vrefl, in the boundary bench and in the array's own row.
+     - ``tests/test_boundary.py`` case boundary_vxr_moves, where vxr takes part of the plate step and Vx alone would read 0.32 LSB. The boundary row on the extracted array. The array's own row.
+     - done
+   * - R13
+     - With capacitance-only extraction every link is one node, so the boundary row reads the schematic's answer whatever the links are. A check that compares links with each other misses the ends, and 4.5 Ohm between the t0 tap and segment 0 moves boundary 0 by 0.2 LSB.
+     - major
+     - Every step from tap to tap, both ends included, crosses the same drawn geometry. The string's own row is the largest difference between the steps' drawn wiring and contact resistance, at most 0.02 LSB.
+     - The string's own row in ``signoff/imasar_string.toml``, and ``tests/test_string_steps.py`` with an end that differs.
+     - done
+   * - R14
+     - The CPU budget assumed 3 minutes a conversion against 9 measured, and the model agreement's block runs were to be added to every conversion.
+     - major
+     - The conversion is cut first, and the agreement's block runs are made only at tt.
+     - ``rusage all`` of one conversion at tt and ss_cold in the design notes, and the CPU time of a clean-clone ``.ci/run``.
+     - done
+   * - R15
+     - The comparator's random offset is about 2 LSB rms, so a ramp overdriven by a fixed 2 LSB loses codes 0 and 1 in about half of the sample sets.
+     - major
+     - Each sample's ramp runs past that sample's own offset and gain error by a fixed margin.
+     - The model bench with five samples, and a test of the ramp limits with a large offset of either sign.
+     - open: the model is not built
+   * - R16
+     - The model takes the sampled input as vin, but at ss_cold the sampling time constant runs from 1 ns at the rails to 30 ns near 0.9 V, which costs a near-Nyquist sine about 12 LSB of error.
+     - minor
+     - The model applies a sampling delay characterised against vin at each corner.
+     - A block run of the input switch and array at tt and ss_cold, and the model's SNDR with and without it.
+     - open: the model is not built
+   * - R17
+     - Eight conversions at ss_cold passed signoff's 30-minute limit for one run on a shared machine and gave no figure.
+     - major
+     - The per-run cut of R14. A bench's minutes are never raised as the fix.
+     - One-core time of convert at tt and ss_cold in the design notes, and the CPU time of a clean-clone ``.ci/run``.
+     - done
+   * - R18
+     - ``.ci/run`` took 40.5 minutes on 8 cores, about 340 CPU-minutes, which is about 170 minutes on the 2 cores that a CI machine may have.
+     - critical
+     - Everything that CI runs fits in about 200 CPU-minutes, with one conversion at most 3 CPU-minutes on average over the four corners.
+     - ``rusage all`` of one conversion before and after, and the CPU time of a clean-clone ``.ci/run``, in the design notes.
+     - done
+   * - R19
+     - At ss_cold at 0.983642578 V the SAR's step counter stayed at 1 across one or two clk_sar edges after reset, so done came late and the run ended without it. A lost edge inside a conversion would give a wrong code with nothing to show it.
+     - critical
+     - The convert deck's integration is chosen so that every flip-flop and the set-reset latch change once per edge at every corner, and the convert window keeps no slack for a late done.
+     - ``make edges``: the conversion at ss_cold at 0.983642578 V, and its first 2.5 us compared edge by edge with a 0.2 ns maximum step. Every convert run prints done_clock_edges and comp_decisions, and fails if comp moves twice in one latch cycle or done comes late. Run convert_reltol on the extracted cells.
+     - done
+

@@ -20,11 +20,12 @@ xtl rll tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tl16 t
 * sampling network
 xsw vin msb lsb vrefl vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd vss imasar_switches
 xcap pm pl vrefl vx vxr vss imasar_cap_array
-* routing between the switches, the preamp and the array's ports; the array's own wiring is in its extraction
-cwpm pm vss 30f
-cwpl pl vss 10f
-cwvx vx vss 20f
-cwvxr vxr vss 20f
+* routing between the switches, the preamp and the array's ports, about 50 um each
+* the array's own wiring, which these loads once estimated, is now in its extraction
+cwpm pm vss 5f
+cwpl pl vss 5f
+cwvx vx vss 5f
+cwvxr vxr vss 5f
 
 * comparator
 xpre vxr vx pp pn vdd vss imasar_preamp

@@ -85,13 +85,14 @@ def test_flat_case_refers_to_vin(capsys):
     preamp = 40e-9 * math.sqrt(pole * (math.atan(1e10 / pole) - math.atan(1e2 / pole))) / 4
     latch = 10e-9 / math.sqrt(1e-9)
     unit = 2e-15 * 3.65**2
-    weight = 32 * unit / (33 * unit + 71e-15)
+    # 36 fF of preamp input, 5 fF of routing and 15 fF of reset switch
+    weight = 32 * unit / (33 * unit + 56e-15)
     vin = math.hypot(preamp, latch / 4) / weight
     assert values["preamp_gain"] == pytest.approx(4, rel=1e-6)
     assert values["preamp_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * pole), rel=0.01)
     assert values["preamp_noise_uv"] == pytest.approx(preamp * 1e6, rel=0.01)
     assert values["latch_noise_uv"] == pytest.approx(latch * 1e6, rel=0.01)
-    assert values["parasitic_ff"] == pytest.approx(71, rel=1e-6)
+    assert values["parasitic_ff"] == pytest.approx(56, rel=1e-6)
     assert values["input_noise_uv"] == pytest.approx(vin * 1e6, rel=0.01)
     assert values["input_noise_lsb"] == pytest.approx(vin / (1.5 / 1024), rel=0.01)
     assert values["resistor_noise_ratio"] == pytest.approx(1, rel=1e-3)

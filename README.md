@@ -27,19 +27,30 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 ## Results
 
-Each figure below is from the schematic (transistor-level netlists in spice/ and the synthesised SAR), simulated in ngspice through `signoff`. None is from an extracted layout yet, and the real-number model is not built. The run that made each figure is named in its column.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model is not built yet. Each figure below names its run and whether it comes from the schematic or the extracted layout.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 to +1 | 0 | 0 | +1 | convert, schematic |
-| supply current, vdd and vrefh (500 uA at tt) | 188 uA | 166 uA | 160 uA | 217 uA | convert, schematic |
-| worst MSB step against 32 LSB steps, 3 sigma of 30 samples (0.4 LSB) | -0.32 LSB | -0.32 LSB | -0.31 LSB | -0.32 LSB | boundary, schematic (the row asks for the extracted layout) |
-| comparator noise at vin (0.25 LSB rms at ss_hot) | 0.135 LSB | | 0.149 LSB | | noise, schematic, an estimate from .noise |
+| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | @CE_TT@ | @CE_SC@ | @CE_SH@ | @CE_FH@ | convert, schematic with extracted string and array |
+| supply current, vdd and vrefh, logic included (500 uA at tt) | @SUP@ | | | | convert, as above, with the gate netlist's run at tt |
+| worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | @B_TT@ | @B_SC@ | @B_SH@ | @B_FH@ | boundary, extracted string and array |
+| comparator noise at vin (0.25 LSB rms at ss_hot) | | | @NOISE@ | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
 
-The codes at tt and ff_hot read one code high at some inputs because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`.
+The drawn cells carry rows of their own, which the project sets:
+
+| Cell | Row (own limit) | tt | ss_cold | ff_hot | Area | Wiring capacitance | Run |
+|---|---|---|---|---|---|---|---|
+| imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | @SS@ | | | @SA@ um2 | @SW@ fF | string_steps, drawn layout |
+| imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | @AR_TT@ | @AR_SC@ | @AR_FH@ | @AA@ um2 | @AW@ fF | array_ratio, extracted |
+
+The codes read one code high at some inputs at ff_hot because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`, and the two layouts follow, drawn by `scripts/plot_layout.py`.
 
 ![One conversion at tt](doc/convert_tt.png)
+
+![imasar_string, 32 segments of four sub-resistors with a dummy pair at each end](doc/imasar_string.png)
+
+![imasar_cap_array, 66 units in common centroid inside a ring of dummies](doc/imasar_cap_array.png)
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
@@ -49,13 +60,16 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 |---|---|
 | `make` | synthesises the SAR, writes its netlist, and converts the eight inputs of the specification at tt on transistors, printing vin, code and ideal code |
 | `make test` | the unit tests of the measurement scripts, the SAR testbench in Icarus, and `signoff run` on every configuration in signoff/ |
+| `make layout` | writes the GDS of the drawn cells into build/gds |
 | `make runs` | the design runs outside CI (comparator operating point, latch resolution, plate settling, clock generator timing) |
+| `make crossings` | each block's shortest bench at the crossings that the ranges allow, and convert at the ends of the range |
+| `make edges` | the conversion at ss_cold that once lost clk_sar edges, and its first 2.5 us against a 0.2 ns maximum step, edge by edge |
 
 The test command of this project is `make test`; `.ci/run` installs what it needs and runs it, then prints `signoff/pending`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` uses matplotlib.
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with numpy, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` uses matplotlib.
 
 ## Ports
 
@@ -75,9 +89,10 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 
 | Path | Contents |
 |---|---|
-| spice/ | one SPICE subcircuit a block, and the parent `imasar.spice` with the estimated wire loads |
-| rtl/, tb/ | SAR logic and its self-checking testbench |
-| scripts/ | SAR synthesis script, netlist writer, string netlist generator, conversion plot |
+| spice/ | one SPICE subcircuit a block, the converter without its logic `imasar_core.spice` with the estimated wire loads, and the parent `imasar.spice` |
+| layout/ | one klayout.db script for each drawn cell |
+| rtl/, tb/ | SAR logic, its self-checking testbench, and the wrapper that the convert bench co-simulates |
+| scripts/ | SAR synthesis script, netlist writer, string netlist generator, conversion and layout plots |
 | benches/ | signoff benches (ngspice decks) and their measurement scripts |
 | runs/ | design runs outside CI and their configurations |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
