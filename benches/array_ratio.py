@@ -6,8 +6,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from boundary import plate_weights  # noqa: E402
-from wrdata import DataError, read  # noqa: E402
+from boundary import transfer_weights  # noqa: E402
+from wrdata import DataError  # noqa: E402
 
 RATIO = 32
 
@@ -20,10 +20,7 @@ def ratio_error_lsb(weight_msb, weight_lsb):
 
 
 def main(directory):
-    transfer = read(pathlib.Path(directory) / "array_transfer.txt", ["v(vx)", "v(vxr)", "v(pm)", "v(pl)"])
-    weight_msb, weight_lsb = plate_weights(
-        transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
-    )
+    _, (weight_msb, weight_lsb) = transfer_weights(pathlib.Path(directory) / "array_transfer.txt")
     error = ratio_error_lsb(weight_msb, weight_lsb)
     print(f"weight_msb = {weight_msb:.9f}")
     print(f"weight_lsb = {weight_lsb:.9f}")

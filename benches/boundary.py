@@ -37,6 +37,15 @@ def plate_weights(time, vdiff, pm, pl):
     return weight_msb, weight_lsb
 
 
+def transfer_weights(path, names=()):
+    """The transfer file's vectors, and the weights of pm and pl on vx - vxr."""
+    transfer = read(path, ["v(vx)", "v(vxr)", "v(pm)", "v(pl)", *names])
+    weights = plate_weights(
+        transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
+    )
+    return transfer, weights
+
+
 def step_errors(msb, lsb, ratio, vrefh):
     """Error of each MSB step (m = 1 .. 31) against the LSB span, in LSB."""
     msb = np.asarray(msb, dtype=float)
@@ -57,11 +66,7 @@ def worst(errors):
 def main(directory):
     directory = pathlib.Path(directory)
     taps = read(directory / "boundary_taps.txt", ["msb", "lsb"])
-    transfer = read(directory / "boundary_transfer.txt", ["v(vx)", "v(vxr)", "v(pm)", "v(pl)", "v(refh)"])
-
-    weight_msb, weight_lsb = plate_weights(
-        transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
-    )
+    transfer, (weight_msb, weight_lsb) = transfer_weights(directory / "boundary_transfer.txt", ["v(refh)"])
     if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
         raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
     ratio = weight_lsb / weight_msb
