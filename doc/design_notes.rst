@@ -70,7 +70,7 @@ Power-gating cell in the netlist
    abc first mapped a gate onto ``sky130_fd_sc_hd__lpflow_isobufsrc_1``, an isolation cell for power gating. ``dfflibmap`` and ``abc`` now exclude the ``lpflow_*`` and ``probe*`` cells.
 
 Offset from the reset injection
-   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It is within the code rows, but it uses the whole 0.5 LSB offset budget at tt, and no fix has been tried yet.
+   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It is within the code rows, but it uses the whole 0.5 LSB offset budget at tt, and no fix has been tried yet. With the drawn array and the co-simulated logic the eight inputs convert exactly at tt, ss_cold and ss_hot, and every one reads one code high at ff_hot (clean-clone CI run).
 
 Layout
 ------
@@ -203,4 +203,4 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
      -
 
-The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. @CITOTAL@
+The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` on a clean clone with an empty HOME, on an idle 8-core machine, took 10 min 28 s and 76.2 CPU-minutes (75.0 user, 1.1 system), with the drawn cells' DRC, LVS and extraction, their rows, the 32 conversions, the boundary samples and the three faults. An earlier clean-clone run of the same benches, before the parent's wire loads were cut to the routing outside the array, took 8 min 16 s and 59.9 CPU-minutes. The two runs differ by those loads and by what else ran on the machine at the time, which was not measured apart. On 2 cores that is about 40 minutes, against the 340 CPU-minutes and 40.5 minutes on 8 cores before the logic was co-simulated.

@@ -31,20 +31,20 @@ The string and the capacitor array are drawn by klayout.db scripts in layout/ an
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | @CE_TT@ | @CE_SC@ | @CE_SH@ | @CE_FH@ | convert, schematic with extracted string and array |
-| supply current, vdd and vrefh, logic included (500 uA at tt) | @SUP@ | | | | convert, as above, with the gate netlist's run at tt |
-| worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | @B_TT@ | @B_SC@ | @B_SH@ | @B_FH@ | boundary, extracted string and array |
-| comparator noise at vin (0.25 LSB rms at ss_hot) | | | @NOISE@ | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
+| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | +1 | convert, schematic with extracted string and array |
+| supply current, vdd and vrefh, logic included (500 uA at tt) | 187 uA | | | | convert, as above, with the gate netlist's run at tt |
+| worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | 0.239 LSB | 0.236 LSB | 0.235 LSB | 0.243 LSB | boundary, extracted string and array |
+| comparator noise at vin (0.25 LSB rms at ss_hot) | | | 0.153 LSB | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
 
 The drawn cells carry rows of their own, which the project sets:
 
 | Cell | Row (own limit) | tt | ss_cold | ff_hot | Area | Wiring capacitance | Run |
 |---|---|---|---|---|---|---|---|
-| imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | @SS@ | | | @SA@ um2 | @SW@ fF | string_steps, drawn layout |
-| imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | @AR_TT@ | @AR_SC@ | @AR_FH@ | @AA@ um2 | @AW@ fF | array_ratio, extracted |
+| imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
+| imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-The codes read one code high at some inputs at ff_hot because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`, and the two layouts follow, drawn by `scripts/plot_layout.py`.
+Every input reads one code high at ff_hot because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`, and the two layouts follow, drawn by `scripts/plot_layout.py`.
 
 ![One conversion at tt](doc/convert_tt.png)
 
