@@ -40,10 +40,12 @@ def plate_weights(time, vdiff, pm, pl):
 def transfer_weights(path, names=()):
     """The transfer file's vectors, and the weights of pm and pl on vx - vxr."""
     transfer = read(path, ["v(vx)", "v(vxr)", "v(pm)", "v(pl)", *names])
-    weights = plate_weights(
+    weight_msb, weight_lsb = plate_weights(
         transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
     )
-    return transfer, weights
+    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
+        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+    return transfer, (weight_msb, weight_lsb)
 
 
 def step_errors(msb, lsb, ratio, vrefh):
@@ -67,8 +69,6 @@ def main(directory):
     directory = pathlib.Path(directory)
     taps = read(directory / "boundary_taps.txt", ["msb", "lsb"])
     transfer, (weight_msb, weight_lsb) = transfer_weights(directory / "boundary_transfer.txt", ["v(refh)"])
-    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
-        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
     ratio = weight_lsb / weight_msb
     vrefh = float(transfer["v(refh)"][-1])
     if not math.isfinite(vrefh) or vrefh <= 0:
