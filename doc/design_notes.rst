@@ -203,4 +203,4 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
      -
 
-The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` on a clean clone with an empty HOME, on an idle 8-core machine, took 10 min 28 s and 76.2 CPU-minutes (75.0 user, 1.1 system), with the drawn cells' DRC, LVS and extraction, their rows, the 32 conversions, the boundary samples and the three faults. An earlier clean-clone run of the same benches, before the parent's wire loads were cut to the routing outside the array, took 8 min 16 s and 59.9 CPU-minutes. The two runs differ by those loads and by what else ran on the machine at the time, which was not measured apart. On 2 cores that is about 40 minutes, against the 340 CPU-minutes and 40.5 minutes on 8 cores before the logic was co-simulated.
+The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 9 min 7 s and 67.0 CPU-minutes (66.0 user, 1.0 system), with the drawn cells' DRC, LVS and extraction, their rows, the 32 conversions, the boundary samples and the three faults. Two earlier clean-clone runs of the same benches took 59.9 and 76.2 CPU-minutes, the second while other runs shared the machine. On 2 cores that is about 35 to 40 minutes, against 340 CPU-minutes, and 40.5 minutes on 8 cores, before the logic was co-simulated.
