@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from boundary import transfer_weights  # noqa: E402
+from boundary import check_weights, transfer_weights  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 RATIO = 32
@@ -14,8 +14,7 @@ RATIO = 32
 
 def ratio_error_lsb(weight_msb, weight_lsb):
     """Error of the LSB span against one MSB step, 32 LSB x (32 wl/wm - 1)."""
-    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
-        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+    check_weights(weight_msb, weight_lsb)
     return RATIO * (RATIO * weight_lsb / weight_msb - 1)
 
 

@@ -37,14 +37,18 @@ def plate_weights(time, vdiff, pm, pl):
     return weight_msb, weight_lsb
 
 
+def check_weights(weight_msb, weight_lsb):
+    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
+        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+
+
 def transfer_weights(path, names=()):
     """The transfer file's vectors, and the weights of pm and pl on vx - vxr."""
     transfer = read(path, ["v(vx)", "v(vxr)", "v(pm)", "v(pl)", *names])
     weight_msb, weight_lsb = plate_weights(
         transfer["scale"], transfer["v(vx)"] - transfer["v(vxr)"], transfer["v(pm)"], transfer["v(pl)"]
     )
-    if not 0.5 < weight_msb < 1 or not 0 < weight_lsb < weight_msb:
-        raise DataError(f"weights {weight_msb} and {weight_lsb} out of range")
+    check_weights(weight_msb, weight_lsb)
     return transfer, (weight_msb, weight_lsb)
 
 

@@ -68,6 +68,13 @@ def level(table, name, when, vdd):
     return int(value > vdd / 2)
 
 
+def word(table, names, when, vdd):
+    value = 0
+    for name in names:
+        value = 2 * value + level(table, name, when, vdd)
+    return value
+
+
 def edges(table):
     """Logic state after each clk_sar edge from reset, and each latch decision, for comparing runs."""
     time = table["time"]
@@ -83,10 +90,7 @@ def edges(table):
         when = edge + SETTLED_S
         if when > time[-1]:
             break
-        code = 0
-        for name in CODES:
-            code = 2 * code + level(table, name, when, vdd)
-        states.append((code, level(table, "v(sample)", when, vdd), level(table, "v(done)", when, vdd)))
+        states.append((word(table, CODES, when, vdd), level(table, "v(sample)", when, vdd), level(table, "v(done)", when, vdd)))
 
     # the set-reset latch holds through the low phase, so comp moves at most once a cycle
     latch = rising_edges(time, table["v(xdut.lclk)"], half)
@@ -112,9 +116,7 @@ def analyse(table):
     done_time = done[0]
 
     read_time = done_time + DATA_DELAY_S
-    code = 0
-    for name in BITS:
-        code = 2 * code + level(table, name, read_time, vdd)
+    code = word(table, BITS, read_time, vdd)
 
     vin = float(table["v(vin_src)"][0])
     vrefh = float(table["v(vrefh_src)"][0])
