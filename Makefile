@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS := 0.0754395,0.2819824,0.4680176,0.6569824,0.7492676,0.8913574,1.1242676,1.4245605
 
-.PHONY: all sar layout convert test pytest logic signoff runs edges crossings clean
+.PHONY: all sar layout convert model flow test pytest logic signoff runs edges crossings clean
 
 all: convert
 
@@ -37,6 +37,15 @@ build/gds/%.gds: layout/%.py
 convert: sar
 	$(SIGNOFF) sim signoff/imasar.toml convert --corner tt --at vin=$(INPUTS)
 	$(PYTHON) scripts/convert_table.py build/signoff/imasar.sim.convert/spec
+
+# block runs and the real-number model at one corner, five samples
+CORNER ?= tt
+model: layout
+	$(SIGNOFF) sim signoff/imasar.toml model --corner $(CORNER)
+
+# sar logic through the kit's stock openroad flow, in build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 test: sar layout pytest logic signoff
 

@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+import model
+import model_params
+import model_sim
 import wrdata
 from wrdata import DataError
 
@@ -24,6 +27,7 @@ MAX_RAMP_S = 5e-9
 LOGIC_MINUTES = 20
 LOGIC_TAIL_S = 10e-9
 LOGIC_CORNERS = ["tt"]
+AGREEMENT_CORNERS = ["tt"]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAR_NETLIST = os.path.join(ROOT, "build", "spice", "imasar_sar.spice")
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
@@ -261,6 +265,22 @@ def logic_current(table, folder, start, stop, end):
     return -mean_over(logic["time"], logic["i(vlogic)"], start, stop)
 
 
+def model_code(folder, vin):
+    """The model's code for this input, from block runs at this corner with nominal devices and no noise."""
+    run = model.corner()
+    header = os.path.abspath(deck_header(folder))
+    netlist = os.path.abspath(os.path.join(folder, "cells.spice"))
+    blocks = os.path.join(folder, "model")
+    os.makedirs(blocks, exist_ok=True)
+    params = model.parameters(blocks, header, netlist, run, with_noise=False)
+    path = os.path.join(blocks, "model_params.txt")
+    model_params.write(path, params)
+    image = model_sim.build(blocks)
+    codes = model_sim.run(image, path, os.path.join(blocks, "codes_dc.txt"), "dc", 1, vin=vin,
+                          vrefh=params["vrefh"][0], vrefl=params["vrefl"][0])
+    return int(codes[0])
+
+
 def compare(first, second):
     """Print two runs' logic states edge by edge; the count of differing edges and decisions."""
     states = [edges(table) for table in (first, second)]
@@ -306,7 +326,10 @@ def main(arguments):
             logic = logic_current(table, folder, stop - CONVERSION_S, stop, stop + LOGIC_TAIL_S)
             figures["logic_supply_current_ua"] = logic * 1e6
             figures["supply_current_ua"] = figures["core_supply_current_ua"] + logic * 1e6
-    except (DataError, OSError, subprocess.SubprocessError) as error:
+        if os.environ.get("SIGNOFF_CORNER") in AGREEMENT_CORNERS:
+            figures["model_code"] = model_code(folder, float(table["v(vin_src)"][0]))
+            figures["model_difference_lsb"] = figures["model_code"] - figures["code"]
+    except (DataError, OSError, subprocess.SubprocessError, model.BlockError, model_params.ParamError, model_sim.ModelSimError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

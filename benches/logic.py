@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the self-checking SAR testbench in Icarus and print its figures."""
+"""Run the SAR reset test and the SAR testbench around the model in Icarus, and print their figures."""
 
 import os
 import re
@@ -8,19 +8,31 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["tb/imasar_sar_tb.sv", "rtl/imasar_sar.sv"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
+
+ROOT = model_sim.ROOT
+RESET_TEST = ["tb/imasar_sar_tb.sv", "rtl/imasar_sar.sv"]
+MODEL_TEST = ["tb/imasar_model_logic_tb.sv", *model_sim.MODEL_SOURCES]
 TIMEOUT_S = 120
-FIGURES = {"failures": "sar_failures", "unknown_outputs": "unknown_outputs"}
+
+# printed name of each figure, with the testbench and line that give it
+FIGURES = {
+    "failures": ("model", "failures"),
+    "unknown_outputs": ("reset", "unknown_outputs"),
+    "sar_failures": ("reset", "failures"),
+}
 
 
 class BenchError(Exception):
     pass
 
 
-def parse(text):
-    """Read the testbench's closing figures; each must appear exactly once."""
+def parse(text, names):
+    """Read a testbench's closing figures; each must appear exactly once."""
     found = {}
-    for name in FIGURES:
+    for name in names:
         lines = [line for line in text.splitlines() if re.match(rf"\s*{name}\s*=", line)]
         if not lines:
             raise BenchError(f"the testbench printed no '{name} =' line")
@@ -33,45 +45,59 @@ def parse(text):
     return found
 
 
-def run(work_dir):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-
-    work_dir.mkdir(parents=True, exist_ok=True)
-    image = work_dir / "imasar_sar_tb.vvp"
-    compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), *SOURCES],
-        capture_output=True, text=True, timeout=TIMEOUT_S,
-    )
-    (work_dir / "iverilog.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{compile_run.stderr}")
-
+def simulate(name, sources, work_dir, plusargs=()):
+    if shutil.which("vvp") is None:
+        raise BenchError("vvp is not on PATH")
     try:
-        sim = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=TIMEOUT_S)
+        image = model_sim.compile_sources(sources, work_dir / f"{name}.vvp", work_dir / f"{name}.iverilog.log")
+    except model_sim.ModelSimError as error:
+        raise BenchError(str(error)) from error
+    try:
+        sim = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                             timeout=TIMEOUT_S, cwd=work_dir)
     except subprocess.TimeoutExpired as error:
-        raise BenchError(f"vvp timed out after {TIMEOUT_S} s") from error
-    (work_dir / "vvp.log").write_text(sim.stdout + sim.stderr)
+        raise BenchError(f"{name}: vvp timed out after {TIMEOUT_S} s") from error
+    (work_dir / f"{name}.vvp.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
-        raise BenchError(f"vvp exited with {sim.returncode}:\n{sim.stderr}")
+        raise BenchError(f"{name}: vvp exited with {sim.returncode}:\n{sim.stdout[-2000:]}{sim.stderr}")
     return sim.stdout
 
 
+def run(work_dir):
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    params = work_dir / "model_params.txt"
+    model_params.write(params, model_params.ideal())
+    return {
+        "reset": simulate("imasar_sar_tb", RESET_TEST, work_dir),
+        "model": simulate("imasar_model_logic_tb", MODEL_TEST, work_dir, [f"+params={params}"]),
+    }
+
+
+def figures(outputs):
+    read = {
+        "reset": parse(outputs["reset"], ("failures", "unknown_outputs")),
+        "model": parse(outputs["model"], ("failures",)),
+    }
+    return {printed: read[bench][name] for printed, (bench, name) in FIGURES.items()}
+
+
 def main():
-    work_dir = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    work_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     try:
-        output = run(work_dir)
-        figures = parse(output)
-    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        outputs = run(work_dir)
+        values = figures(outputs)
+    except (BenchError, model_params.ParamError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for line in output.splitlines():
-        if line.startswith("FAIL") or line.startswith("unknown output"):
-            print(line, file=sys.stderr)
-    for name, printed in FIGURES.items():
-        print(f"{printed} = {figures[name]}")
+    # signoff reads any 'name=value' on either stream, so echoed lines lose their '='
+    for bench, output in outputs.items():
+        for line in output.splitlines():
+            if line.startswith(("FAIL", "unknown output")):
+                print(f"{bench}: {line.replace('=', ' ')}", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {value}")
     return 0
 
 

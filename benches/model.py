@@ -1,0 +1,410 @@
+"""Block runs of the converter at one corner and sample, and the real-number model's records on them."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import boundary  # noqa: E402
+import linearity  # noqa: E402
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
+import noise  # noqa: E402
+import wrdata  # noqa: E402
+from wrdata import DataError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+DECK_MINUTES = 10
+BOLTZMANN = 1.380649e-23
+CODES = 1024
+PERIOD_S = 250e-9
+
+# offset staircase: 16 levels decided at 0.5 us + n * 250 ns, read 100 ns later
+OFFSET_LEVELS = 16
+OFFSET_FIRST_DECISION_S = 0.5e-6
+OFFSET_READ_S = 100e-9
+OFFSET_LEVEL_READ_S = 5e-9
+COARSE_BASE_LSB = -16
+COARSE_STEP_LSB = 2
+FINE_LEVELS_PER_STEP = 16
+
+# settling: decisions of bits 9 to 0 at 0.5 us + n * 250 ns, and the path's input and codes (m, l) at each
+SETTLE_FIRST_DECISION_S = 0.5e-6
+SETTLE_CODE_LAG_S = 16e-9
+SETTLE_PATHS = {
+    "a": (0.0, [(16, 0), (24, 0), (20, 0), (18, 0), (19, 0), (18, 16), (18, 24), (18, 20), (18, 22), (18, 21)]),
+}
+
+# sampling delay: slope of the input ramp and the points where the lag is read
+DELAY_RAMP_START_S = 100e-9
+DELAY_RAMP_STOP_S = 1.6e-6
+DELAY_FIRST_FRACTION = 0.03
+DELAY_LAST_FRACTION = 0.97
+
+# records
+RAMP_MARGIN_LSB = 4
+RAMP_HITS_PER_LSB = 18
+RAMP_INPUT_STEP_NS = 250
+SINE_POINTS = 1024
+SINE_CYCLES = 511
+SINE_BACKOFF = 0.98
+
+
+class BlockError(Exception):
+    pass
+
+
+def corner():
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vrefh": float(os.environ["SIGNOFF_VREFH"]),
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+        }
+    except (KeyError, ValueError) as error:
+        raise BlockError(f"no usable run environment ({error})") from None
+
+
+def run_deck(name, folder, header, netlist, overrides=None, stimulus=(), template=None):
+    """Write the deck with the run's models and cells, and run it in ngspice inside folder."""
+    if shutil.which("ngspice") is None:
+        raise BlockError("ngspice is not on PATH")
+    template = Path(template or BENCHES / f"model_{name}.sp")
+    lines = template.read_text().splitlines()
+    for parameter, value in (overrides or {}).items():
+        matches = [k for k, line in enumerate(lines) if line.startswith(f".param {parameter}=")]
+        if len(matches) != 1:
+            raise BlockError(f"{template.name} has no single .param {parameter}")
+        lines[matches[0]] = f".param {parameter}={value:.12g}"
+    body = lines[1:]
+    if stimulus:
+        body = [*body, *stimulus]
+    deck = [lines[0], f".include {header}", f".include {netlist}", *body]
+    if not any(line.strip().lower() == ".end" for line in deck):
+        deck.append(".end")
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=DECK_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{name}: ngspice ran past {DECK_MINUTES} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
+        raise BlockError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+
+
+def level(value, vdd, what):
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise BlockError(f"{what} at {value:.3f} V is no logic level")
+    return value > vdd / 2
+
+
+# taps and weights
+
+def dac(folder, header, netlist):
+    run_deck("dac", folder, header, netlist)
+    taps = wrdata.read(Path(folder) / "model_taps.txt", ["msb", "lsb", "refl", "weights"])
+    weight_msb, weight_lsb = (float(value) for value in taps["weights"][:2])
+    boundary.check_weights(weight_msb, weight_lsb)
+    msb, lsb = taps["msb"], taps["lsb"]
+    if len(msb) != 33 or np.any(np.diff(msb) <= 0) or np.any(np.diff(lsb) <= 0):
+        raise BlockError("string taps do not rise over 33 points")
+    return {"tap_msb": list(msb), "tap_lsb": list(lsb), "vrefl_node": float(taps["refl"][0]),
+            "weight_msb": weight_msb, "weight_lsb": weight_lsb}
+
+
+# comparator offset
+
+def staircase(folder, header, netlist, vdd, base, step):
+    run_deck("offset", folder, header, netlist, {"base": base, "step": step})
+    table = wrdata.read(Path(folder) / "model_offset.txt", ["v(comp)", "v(msb)"], min_rows=10)
+    time = table["scale"]
+    pairs = []
+    for n in range(OFFSET_LEVELS):
+        decided = OFFSET_FIRST_DECISION_S + n * PERIOD_S
+        if decided + OFFSET_READ_S > time[-1]:
+            raise BlockError("offset run ends before its last decision")
+        msb = float(np.interp(decided + OFFSET_LEVEL_READ_S, time, table["v(msb)"]))
+        comp = level(float(np.interp(decided + OFFSET_READ_S, time, table["v(comp)"])), vdd, f"comp at level {n}")
+        pairs.append((msb, comp))
+    return pairs
+
+
+def threshold(pairs):
+    """msb level where the decisions turn from 1 (vin above) to 0, midway between the nearest levels."""
+    highs = [msb for msb, comp in pairs if comp]
+    lows = [msb for msb, comp in pairs if not comp]
+    if not highs or not lows:
+        raise BlockError("the staircase does not cross the comparator's threshold")
+    if max(highs) >= min(lows):
+        raise BlockError("the decisions are not monotonic in the msb level")
+    return (max(highs) + min(lows)) / 2, max(highs), min(lows)
+
+
+def offset(folder, header, netlist, vdd, vrefh, weight_msb):
+    lsb = vrefh / CODES
+    v0 = vrefh / 2
+    coarse = staircase(folder, header, netlist, vdd, COARSE_BASE_LSB * lsb, COARSE_STEP_LSB * lsb)
+    _, below, _ = threshold(coarse)
+    fine = staircase(folder, header, netlist, vdd, below - v0, COARSE_STEP_LSB * lsb / FINE_LEVELS_PER_STEP)
+    level_at_flip, _, _ = threshold(coarse + fine)
+    return -weight_msb * (level_at_flip - v0)
+
+
+# plate settling
+
+def code_sources(name, vdd):
+    """PWL sources of a path's code bits: the sampling code, then each trial after its decision."""
+    _, codes = SETTLE_PATHS[name]
+    words = [32 * msb + lsb for msb, lsb in codes]
+    lines = []
+    for bit in range(10):
+        values = [vdd if word >> bit & 1 else 0.0 for word in words]
+        points = [f"0 {values[0]}"]
+        for n in range(1, len(words)):
+            change = SETTLE_FIRST_DECISION_S + (n - 1) * PERIOD_S + SETTLE_CODE_LAG_S
+            points += [f"{change - 1e-9:.6g} {values[n - 1]}", f"{change:.6g} {values[n]}"]
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def tap_node(name, plate, k):
+    if plate == "msb":
+        return f"x{name}.rlm" if k == 0 else f"x{name}.m{k}"
+    return f"x{name}.rll" if k == 0 else f"x{name}.l{k}"
+
+
+def settle_steps(name, vrefh):
+    """For each decision n, each plate's last step as (start, tap): start is the input or a tap."""
+    vin, codes = SETTLE_PATHS[name]
+    steps = {"msb": [], "lsb": []}
+    last = {"msb": (("vin", vin), codes[0][0]), "lsb": (None, codes[0][1])}
+    for code in codes:
+        for plate, value in zip(("msb", "lsb"), code):
+            start, now = last[plate]
+            if value != now:
+                last[plate] = (("tap", now), value)
+            steps[plate].append(last[plate])
+    return steps
+
+
+def settle(folder, header, netlist, vdd, vrefh):
+    """Largest fraction of each plate's last step left at the decision of each bit, over both paths."""
+    stimulus = [line for name in SETTLE_PATHS for line in code_sources(name, vdd)]
+    nodes = set()
+    for name in SETTLE_PATHS:
+        nodes |= {f"pm{name}", f"pl{name}"}
+        for plate, steps in settle_steps(name, vrefh).items():
+            for start, now in steps:
+                nodes.add(tap_node(name, plate, now))
+                if start and start[0] == "tap":
+                    nodes.add(tap_node(name, plate, start[1]))
+    nodes = sorted(nodes)
+    columns = [f"v({node})" for node in nodes]
+    stop = SETTLE_FIRST_DECISION_S + 9 * PERIOD_S + 20e-9
+    stimulus += [
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(nodes)}",
+        f"tran 2n {stop:.6g}",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"wrdata model_settle.txt {' '.join(columns)}",
+        ".endc",
+    ]
+    run_deck("settle", folder, header, netlist, stimulus=stimulus)
+    table = wrdata.read(Path(folder) / "model_settle.txt", columns, min_rows=10)
+
+    def at(node, when):
+        return float(np.interp(when, table["scale"], table[f"v({node})"]))
+
+    worst = {"msb": [0.0] * 10, "lsb": [0.0] * 10}
+    for name in SETTLE_PATHS:
+        for plate, steps in settle_steps(name, vrefh).items():
+            for n, (start, now) in enumerate(steps):
+                if start is None:
+                    continue
+                decided = SETTLE_FIRST_DECISION_S + n * PERIOD_S
+                origin = start[1] if start[0] == "vin" else at(tap_node(name, plate, start[1]), decided)
+                target = at(tap_node(name, plate, now), decided)
+                fraction = (at(f"p{plate[0]}{name}", decided) - target) / (origin - target)
+                if abs(fraction) > abs(worst[plate][9 - n]):
+                    worst[plate][9 - n] = fraction
+    return worst["msb"], worst["lsb"]
+
+
+# sampling delay
+
+def delay(folder, header, netlist, vrefh):
+    run_deck("delay", folder, header, netlist)
+    table = wrdata.read(Path(folder) / "model_delay.txt", ["v(vin_src)", "v(pm)"], min_rows=10)
+    time = table["scale"]
+    slope = vrefh / (DELAY_RAMP_STOP_S - DELAY_RAMP_START_S)
+    points = np.linspace(DELAY_FIRST_FRACTION, DELAY_LAST_FRACTION, model_params.DELAY_POINTS) * vrefh
+    vin, lag = [], []
+    for point in points:
+        when = DELAY_RAMP_START_S + point / slope
+        plate = float(np.interp(when, time, table["v(pm)"]))
+        source = float(np.interp(when, time, table["v(vin_src)"]))
+        vin.append(plate)
+        lag.append((source - plate) / slope)
+    if any(value < 0 or value > PERIOD_S for value in lag):
+        raise BlockError(f"sampling delay {max(lag) * 1e9:.3g} ns out of range")
+    return vin, lag
+
+
+# comparator and sampling noise
+
+def noise_sources(folder, header, netlist, vrefh, temp):
+    run_deck("noise", folder, header, netlist, template=BENCHES / "noise.sp")
+    figures = noise.estimate(folder, vrefh, temp)
+    vx_cap = noise.ALL_UNITS * noise.UNIT_CAP + figures["parasitic_ff"] * 1e-15
+    sampling = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / vx_cap)
+    return figures["vx_noise_uv"] * 1e-6, sampling
+
+
+def parameters(folder, header, netlist, run, with_noise=True):
+    """Every parameter of the model from block runs at this corner and sample."""
+    folder = Path(folder)
+    taps = dac(folder, header, netlist)
+    settle_msb, settle_lsb = settle(folder, header, netlist, run["vdd"], run["vrefh"])
+    delay_vin, delay_s = delay(folder, header, netlist, run["vrefh"])
+    comparator, sampling = noise_sources(folder, header, netlist, run["vrefh"], run["temp"]) if with_noise else (0, 0)
+    return {
+        "vrefh": [run["vrefh"]],
+        "vrefl": [0.0],
+        "tap_msb": taps["tap_msb"],
+        "tap_lsb": taps["tap_lsb"],
+        "weight_msb": [taps["weight_msb"]],
+        "weight_lsb": [taps["weight_lsb"]],
+        "offset": [offset(folder, header, netlist, run["vdd"], run["vrefh"], taps["weight_msb"])],
+        "settle_msb": settle_msb,
+        "settle_lsb": settle_lsb,
+        "delay_vin": delay_vin,
+        "delay_s": delay_s,
+        "noise_comparator": [comparator],
+        "noise_sampling": [sampling],
+        "clk_sar_delay": [SETTLE_CODE_LAG_S],
+        "seed": [run["seed"]],
+    }
+
+
+# static transfer of the model, for the ramp's ends
+
+def transition(params, code):
+    """Input at which the model's output turns to code, settling, delay and noise aside."""
+    msb, lsb = divmod(code, 32)
+    weight_msb, weight_lsb = params["weight_msb"][0], params["weight_lsb"][0]
+    return (params["tap_msb"][msb] + weight_lsb / weight_msb * (params["tap_lsb"][lsb] - params["vrefl"][0])
+            + params["offset"][0] / weight_msb)
+
+
+def ramp_range(params, margin_lsb=RAMP_MARGIN_LSB):
+    """Ramp ends beyond this sample's own first and last transitions by a fixed margin."""
+    lsb = params["vrefh"][0] / CODES
+    return transition(params, 1) - margin_lsb * lsb, transition(params, CODES - 1) + margin_lsb * lsb
+
+
+def records(folder, params, run):
+    """The model's ramp and sine at this corner and sample, and their figures."""
+    folder = Path(folder)
+    lsb = params["vrefh"][0] / CODES
+    image = model_sim.build(folder)
+    path = folder / "model_params.txt"
+    model_params.write(path, params)
+    references = {"vrefh": params["vrefh"][0], "vrefl": params["vrefl"][0]}
+
+    start, stop = ramp_range(params)
+    conversions = math.ceil((stop - start) / lsb * RAMP_HITS_PER_LSB)
+    # the model's slope estimate is exact on a ramp at any input step, so the ramp steps once a clock
+    ramp = model_sim.run(image, path, folder / "codes_ramp.txt", "ramp", conversions,
+                         start=start, stop=stop, vin_step_ns=RAMP_INPUT_STEP_NS, **references)
+    density = linearity.code_density(ramp)
+    step = (stop - start) / conversions
+    first = start + np.count_nonzero(ramp < 1) * step
+    last = start + np.count_nonzero(ramp < CODES - 1) * step
+
+    centre = (transition(params, 1) + transition(params, CODES - 1)) / 2
+    amplitude = SINE_BACKOFF * (transition(params, CODES - 1) - transition(params, 1)) / 2
+    frequency = SINE_CYCLES / (SINE_POINTS * 16 * PERIOD_S)
+    sine = {"offset": centre, "amplitude": amplitude, "frequency": frequency, **references}
+    with_delay = linearity.spectrum(
+        model_sim.run(image, path, folder / "codes_sine.txt", "sine", SINE_POINTS, **sine), SINE_CYCLES)
+    undelayed = dict(params, delay_s=[0.0] * model_params.DELAY_POINTS)
+    undelayed_path = folder / "model_params_no_delay.txt"
+    model_params.write(undelayed_path, undelayed)
+    without_delay = linearity.spectrum(
+        model_sim.run(image, undelayed_path, folder / "codes_sine_no_delay.txt", "sine", SINE_POINTS, **sine),
+        SINE_CYCLES)
+
+    return {
+        "missing_codes": density["missing_codes"],
+        "dnl_lsb": density["dnl_lsb"],
+        "inl_lsb": density["inl_lsb"],
+        "hits_mean": density["hits_mean"],
+        "sndr_db": with_delay["sndr_db"],
+        "enob": with_delay["enob"],
+        "sfdr_db": with_delay["sfdr_db"],
+        "sndr_no_delay_db": without_delay["sndr_db"],
+        "offset_error_lsb": first / lsb - 1,
+        "gain_error_lsb": (last - first) / lsb - (CODES - 2),
+    }
+
+
+def summary(params):
+    lsb = params["vrefh"][0] / CODES
+    weight = params["weight_msb"][0]
+    settle_msb = max(params["settle_msb"], key=abs)
+    return {
+        "weight_msb": weight,
+        "weight_ratio": params["weight_lsb"][0] / weight,
+        "comparator_offset_lsb": params["offset"][0] / weight / lsb,
+        "settle_msb_worst": settle_msb,
+        "settle_msb_bit9": params["settle_msb"][9],
+        "settle_msb_bit8": params["settle_msb"][8],
+        "settle_lsb_worst": max(params["settle_lsb"], key=abs),
+        "sampling_delay_max_ns": max(params["delay_s"]) * 1e9,
+        "sampling_delay_min_ns": min(params["delay_s"]) * 1e9,
+        "comparator_noise_lsb": params["noise_comparator"][0] / weight / lsb,
+        "sampling_noise_lsb": params["noise_sampling"][0] / weight / lsb,
+    }
+
+
+def main():
+    try:
+        run = corner()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model: {error} is not set", file=sys.stderr)
+        return 2
+    except BlockError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    try:
+        params = parameters(folder, header, netlist, run)
+        model_params.write(folder / "model_params.txt", params)
+        figures = {**summary(params), **records(folder, params, run)}
+    except (BlockError, DataError, model_params.ParamError, model_sim.ModelSimError, linearity.LinearityError,
+            OSError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+`timescale 1ns / 1ps
+
+module imasar_model_logic_tb;
+
+  localparam real PERIOD = 250.0;
+  localparam int STEPS = 16;
+  localparam logic [9:0] FIRST_TRIAL = 10'd512;
+  localparam real SETTLE = 10.0;
+  localparam real LSB = 1.5 / 1024.0;
+  localparam int CLOCK_LIMIT = 2000;
+
+  logic       clk;
+  logic       rst_n;
+  logic       start;
+  real        vin;
+  real        vrefh = 1.5;
+  real        vrefl = 0.0;
+  logic       done;
+  logic [9:0] data;
+
+  int         failures;
+  int         msb_boundaries [9] = '{1, 6, 14, 15, 16, 17, 19, 24, 31};
+  logic [9:0] held;
+
+  imasar_model dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(start),
+    .vin(vin),
+    .vrefh(vrefh),
+    .vrefl(vrefl),
+    .data(data),
+    .done(done)
+  );
+
+  initial begin
+    clk = 1'b0;
+    forever #(PERIOD / 2.0) clk = ~clk;
+  end
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %t: %s (sample %b, code %0d, data %0d, done %b)",
+               $time, what, dut.sar.sample, dut.sar.code, data, done);
+    end
+  endtask
+
+  // the sar registers move on clk_sar, one clk_sar_delay after clk
+  task automatic next_edge();
+    @(posedge dut.clk_sar);
+    #(SETTLE);
+  endtask
+
+  task automatic check_idle(input string where);
+    check(dut.sar.sample === 1'b1, {where, ": sample high"});
+    check(dut.sar.code === FIRST_TRIAL, {where, ": code at first trial"});
+    check(done === 1'b0, {where, ": done low"});
+    check(data === held, {where, ": data held"});
+  endtask
+
+  // code after the edge that enters a bit step
+  function automatic logic [9:0] trial_code(input int step, input int result);
+    int bit_index;
+    logic [9:0] value;
+    bit_index = 15 - step;
+    value = 10'(result) >> bit_index << bit_index;
+    if (bit_index > 0)
+      value[bit_index - 1] = 1'b1;
+    return value;
+  endfunction
+
+  // hold reset over some edges, then release it between edges
+  task automatic pulse_reset(input int edges, input string where);
+    rst_n = 1'b0;
+    held = 10'd0;
+    #(SETTLE) check_idle(where);
+    repeat (edges) begin
+      next_edge();
+      check_idle({where, ", held"});
+    end
+    @(negedge clk) rst_n = 1'b1;
+  endtask
+
+  // sixteen edges from reset release, start rising or the last done;
+  // done must rise on the sixteenth and no earlier
+  task automatic expect_conversion(input real input_lsb, input string name);
+    int step;
+    int result;
+    result = $floor(input_lsb);
+    vin = input_lsb * LSB;
+    for (int k = 1; k <= STEPS; k++) begin
+      next_edge();
+      step = k % STEPS;
+      check(dut.sar.sample === (step <= 4), $sformatf("%s edge %0d: sample", name, k));
+      if (step <= 5)
+        check(dut.sar.code === FIRST_TRIAL, $sformatf("%s edge %0d: first trial", name, k));
+      else
+        check(dut.sar.code === trial_code(step, result),
+              $sformatf("%s edge %0d: trial %0d expected", name, k, trial_code(step, result)));
+      if (k < STEPS) begin
+        check(done === 1'b0, $sformatf("%s edge %0d: done early", name, k));
+        check(data === held, $sformatf("%s edge %0d: data held", name, k));
+      end else begin
+        check(done === 1'b1, $sformatf("%s: done on edge 16", name));
+        check(data === 10'(result), $sformatf("%s: data %0d expected", name, result));
+      end
+    end
+    held = 10'(result);
+  endtask
+
+  initial begin
+    real boundary;
+
+    $timeformat(-9, 0, " ns", 0);
+    rst_n = 1'b1;
+    start = 1'b1;
+    vin = 0.0;
+    failures = 0;
+    held = 10'd0;
+
+    // reset with start high
+    #10 pulse_reset(3, "reset asserted");
+
+    // bit 0 hand-over, first done after reset release
+    expect_conversion(448.5, "448.5 after reset");
+    expect_conversion(449.5, "449.5");
+
+    // back to back, done every 16 edges
+    expect_conversion(0.25, "0.25");
+    expect_conversion(1023.75, "1023.75");
+    expect_conversion(767.2, "767.2");
+    expect_conversion(512.25, "512.25");
+    expect_conversion(511.9, "511.9");
+    expect_conversion(51.5, "51.5");
+    expect_conversion(608.5, "608.5");
+
+    // either side of msb boundaries
+    foreach (msb_boundaries[i]) begin
+      boundary = 32.0 * msb_boundaries[i];
+      expect_conversion(boundary - 0.25, $sformatf("%.2f", boundary - 0.25));
+      expect_conversion(boundary + 0.25, $sformatf("%.2f", boundary + 0.25));
+    end
+    expect_conversion(0.25, "0.25 again");
+    expect_conversion(1023.75, "1023.75 again");
+
+    // start low at clock 10 and high at clock 30, counted from the last done
+    vin = 300.5 * LSB;
+    for (int k = 1; k <= 10; k++)
+      next_edge();
+    start = 1'b0;
+    for (int k = 11; k <= 29; k++) begin
+      next_edge();
+      check_idle($sformatf("start low, clock %0d", k));
+    end
+    start = 1'b1;
+    expect_conversion(300.5, "after start rose");
+
+    // start low for the last clock of a finished conversion
+    vin = 700.5 * LSB;
+    for (int k = 1; k <= 15; k++)
+      next_edge();
+    check(dut.sar.code === 10'd700, "finished code before start fell");
+    start = 1'b0;
+    next_edge();
+    check_idle("start low at edge 0");
+    start = 1'b1;
+    expect_conversion(700.5, "after short start pulse");
+
+    // reset in mid-conversion
+    vin = 123.5 * LSB;
+    for (int k = 1; k <= 8; k++)
+      next_edge();
+    #20 pulse_reset(2, "reset in mid-conversion");
+    expect_conversion(123.5, "123.5 after second reset");
+    next_edge();
+    check(done === 1'b0, "done lasts one clock");
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    repeat (CLOCK_LIMIT) @(posedge clk);
+    $display("FAIL: watchdog after %0d clocks", CLOCK_LIMIT);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
