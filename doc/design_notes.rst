@@ -93,6 +93,27 @@ Top-plate lines couple to every bottom plate
 Couplings of the extracted array
    The extracted netlist of the array (``signoff extract signoff/imasar_cap_array.toml``) was read for every capacitance into Vx and vxr. Into Vx: pm 18.74 fF (0.5855 fF for each of the 32 units), pl 0.587 fF, pr 0.182 fF, vss 40.1 fF. Into vxr: pr 19.28 fF, pm 0.049 fF, pl 0.012 fF, vss 35.7 fF. Between Vx and vxr there are 4.87 fF where the trunks cross. pl to vxr and pm to vxr stay under 0.07 fF. pr sits at vrefl and moves no weight, and the couplings to vss and between the two nodes scale both weights alike.
 
+Model and logic
+---------------
+
+Plate weights read low with the preamp on a large step
+   The first model runs took both weights from a 1 V step on each plate with the preamp on vx and vxr, as the boundary bench does on the array alone. The LSB weight then read 0.921 of 1/32 of the MSB weight at tt, because a step that large drives the preamp's pair far out of balance and its input capacitance changes between the two steps. At a decision vx - vxr is near zero, so the weights that set the transitions are the small-signal ones there. ``benches/model_dac.sp`` now drives each plate in turn with an AC source at vx = vxr = vcom, which reads 0.9997 of 1/32 at tt, the array's own ratio.
+
+Block runs slowed by the clock generator
+   The offset run took 24 s for each staircase of 16 decisions at tt, most of it in the 20 delay cells of the clock generator, which the offset does not depend on. rst, smp and cnv are now driven by the clock generator's own output cells (inv_4) from the bench's sources, so the reset switches see the same edges, and a staircase takes 3.7 s. The settling run first had two conversion paths and the clock generator and took 105 s at tt. It now has one path, whose trial steps pass the trees' slowest taps near 0.9 V, and takes 11 s at tt.
+
+Bit-7 plate step near the dead zone
+   At ss_cold the bit-7 trial moves the MSB plate from tap 24 (1.125 V) to tap 20 (0.94 V), and 0.14 % to 0.23 % of that step is left at the decision over the five samples, about 0.2 LSB. The run plate_settling, which steps the fine select from a settled tap 16, gave only 0.003 LSB, because the plate there never approaches the dead zone from above. The model applies the largest fraction of each bit to every step of that bit, and DNL stays within 0.45 LSB at ss_cold (run model, five samples). No change to the tree has been made.
+
+Sampling delay near 0.9 V at ss_cold
+   The run of the input switch and array gives a lag of pm behind vin of 1.1 to 2.3 ns at tt, but 34 to 41 ns near 0.98 V at ss_cold, where both devices of the input switch hardly conduct. With that delay the model's near-Nyquist SNDR is 42.5 to 44.1 dB at ss_cold, against 60.6 to 60.9 dB without it, and 59.2 to 60.4 dB at the other corners. The stretch figure of 58 dB is therefore missed at ss_cold. No fix has been tried. A wider input switch, or one of low-threshold devices, adds junctions on pm, which the MSB settling at ss_cold would then have to carry.
+
+Icarus and the model
+   A ``case`` on a ``string`` in Icarus 13 raised ``VVP ERROR: %cmp/u operand width mismatch`` on every call while the codes were still written, so the record testbench decodes its mode once into an enum, and ``benches/model_sim.py`` fails on any ``VVP ERROR`` line. Icarus does not support unpacked array parameters, so the model's tables are variables read from the parameter file. The ramp of 18,500 conversions took about 25 s with the input updated every 10 ns and 7 s with it updated once a clock, which the slope estimate at the sampling instant allows on a ramp.
+
+Flow temporary files
+   The stock flow left its GUI runtime folder and Yosys' Liberty cache in /tmp. ``flow/run.sh`` gives the tools a temporary folder of their own and removes it at exit.
+
 Runs outside CI
 ---------------
 
@@ -199,6 +220,26 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
    * - imasar_cap_array, whole run of its configuration with its fault
      - 12.6 s
+     -
+     -
+     -
+   * - model, one sample, block runs and the model's three records
+     - 32.4 s
+     - 32.0 s
+     -
+     -
+   * - model's agreement runs in convert's post script, one input
+     - about 25 s
+     -
+     -
+     -
+   * - flow, the SAR logic through the stock OpenROAD flow (no corners)
+     - 92.2 s
+     -
+     -
+     -
+   * - logic, both testbenches in Icarus (no corners)
+     - 1.4 s
      -
      -
      -

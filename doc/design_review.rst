@@ -17,8 +17,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - Bit 0 and the hand-over of data fell on one clock edge, so data took the bit-0 trial value 1. Code 448 read 449, and every even code went missing.
      - critical
      - Sampling on edges 0 to 4, bits 9 to 0 on edges 6 to 15, data loaded from the finished code at the next edge 0.
-     - SAR testbench cases at 448.5 and 449.5 LSB and done spacing of exactly 16 clocks. The convert row at 0.6569824 V and 0.8913574 V. The model's missing-code row.
-     - done, except the model row (model not built)
+     - SAR testbench cases at 448.5 and 449.5 LSB and done spacing of exactly 16 clocks, in the reset test and in the testbench around the model (row logic_failures). The convert row at 0.6569824 V and 0.8913574 V. The model's missing-code row, 0 at every corner and sample. The logic fault data_from_trial_code, which loads data while the code still holds the bit-0 trial.
+     - done
    * - R2
      - After reset the first edge 0 raised done with no conversion behind it, so the first data was 0 or unknown. A conversion abandoned by start falling delivered a partial code.
      - critical
@@ -53,8 +53,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The CPU budget counted only the convert bench, so a whole run was about 43 minutes on 8 cores.
      - major
      - Faults aimed at short rows. Each bench's time measured and recorded.
-     - One-core time of each bench at tt and ss_cold, in the design notes.
-     - done for the benches built so far (see R18 for the whole run)
+     - One-core time of each bench at tt and ss_cold, in the design notes. The model's runs take about 30 to 55 s each, and the fault on the model (tree_gate_width) reruns the 20 model runs.
+     - done (see R18 for the whole run)
    * - R8
      - The strings' 130 uA flows through the reference, and 10 Ohm in vrefh moves the threshold at 972.5 LSB by 0.82 LSB.
      - major
@@ -83,8 +83,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - No row judges DAC settling. A tree with a 50 ns time constant at ss_cold leaves the plate 2.3 LSB high after 200 ns, so codes 640 and 641 never appear, while the convert row, whose inputs sit 0.5 LSB from their boundaries, still passes.
      - major
      - The tree is sized for a 25 ns time constant at the worst tap at ss_cold. The model must take the plate's remaining error at each decision from a run of the loaded tree through the SAR's trial steps at each corner, so that the missing-code and DNL rows include settling.
-     - Run plate_settling at ss_cold (20.9 ns at tap 20, 0.003 LSB left after 200 ns). The model's settling input.
-     - tree done; the model's settling input waits for the model
+     - Run plate_settling at ss_cold (20.9 ns at tap 20, 0.003 LSB left after 200 ns). The model bench's settling run drives one loaded path of both strings and trees, the switches and the array through the trial steps of a conversion near 0.9 V and gives the model the fraction of each plate's last step left at each decision (0.14 % to 0.23 % at bit 7 at ss_cold). The circuit fault tree_gate_width, a pfet of the tree drawn at a tenth of its width, raises that fraction to 0.94 % and gives 3 missing codes and a DNL of 1.22 LSB at ss_cold.
+     - done
    * - S2
      - Capacitance-only extraction hides the wiring resistance of the strings. 9 Ohm in one link between segments moves an MSB step by 0.4 LSB, and a folded string can easily have 10 Ohm in a met1 link.
      - major
@@ -113,14 +113,14 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The comparator's random offset is about 2 LSB rms, so a ramp overdriven by a fixed 2 LSB loses codes 0 and 1 in about half of the sample sets.
      - major
      - Each sample's ramp runs past that sample's own offset and gain error by a fixed margin.
-     - The model bench with five samples, and a test of the ramp limits with a large offset of either sign.
-     - open: the model is not built
+     - The model bench with five samples at every corner, whose ramp runs from each sample's own first and last transitions 4 LSB outward (comparator offsets of -0.19 to +2.19 LSB met so far). ``tests/test_model.py``: with an offset of +9 or -9 LSB a ramp overdriven by the margin alone leaves an end code without a hit, and the sample's own range counts every code.
+     - done
    * - R16
      - The model takes the sampled input as vin, but at ss_cold the sampling time constant runs from 1 ns at the rails to 30 ns near 0.9 V, which costs a near-Nyquist sine about 12 LSB of error.
      - minor
      - The model applies a sampling delay characterised against vin at each corner.
-     - A block run of the input switch and array at tt and ss_cold, and the model's SNDR with and without it.
-     - open: the model is not built
+     - The model bench's delay run of the switches and array at every corner: 1.1 to 2.3 ns at tt, up to 34 to 41 ns near 0.98 V at ss_cold. The model's SNDR with and without the delay (60.0 and 60.6 dB at tt, 42.9 and 60.9 dB at ss_cold with nominal devices), in the datasheet. The stretch figure is missed at ss_cold, and stands in ``signoff/pending``.
+     - done
    * - R17
      - Eight conversions at ss_cold passed signoff's 30-minute limit for one run on a shared machine and gave no figure.
      - major

@@ -27,15 +27,22 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model is not built yet. The figures below come from `signoff run` in one clean-clone run of `.ci/run`, and each names its bench and whether it comes from the schematic or the extracted layout.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below are from `signoff sim` runs of the benches, seeds and corners that the clean-clone CI run uses, and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
 | code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | +1 | convert, schematic with extracted string and array |
+| model code minus transistor code, eight inputs (1 LSB at tt) | 0 | | | | convert, model from block runs, nominal devices, no noise |
 | supply current, vdd and vrefh, logic included (500 uA at tt) | 187 uA | | | | convert, as above, with the gate netlist's run at tt |
 | worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | 0.239 LSB | 0.236 LSB | 0.235 LSB | 0.243 LSB | boundary, extracted string and array |
 | comparator noise at vin (0.25 LSB rms at ss_hot) | | | 0.153 LSB | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
+| missing codes, five samples (0) | 0 | 0 | 0 | 0 | model |
+| DNL of largest magnitude, five samples (0.7 LSB) | +0.39 | -0.44 | -0.44 | -0.44 | model |
+| INL after a two-point fit, five samples (1.5 LSB) | +0.38 | +0.45 | +0.37 | +0.38 | model |
+| SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 59.8 dB | 42.5 dB | 59.2 dB | 59.8 dB | model |
+| failures of the SAR testbench around the model (0) | 0 | | | | logic, RTL and model in Icarus |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
+| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.81 ns, 0.29 ns | | | | flow, the kit's stock OpenROAD flow |
 
 The drawn cells carry rows of their own, which the project sets:
 
@@ -44,13 +51,9 @@ The drawn cells carry rows of their own, which the project sets:
 | imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
 | imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-Every input reads one code high at ff_hot because the reset injection leaves an input offset of about 0.5 LSB at tt and 0.8 LSB at ff_hot (see the design notes). The model rows, the logic bench around the model and the flow rows are not built yet. The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`, and the two layouts follow, drawn by `scripts/plot_layout.py`.
+Every input reads one code high at ff_hot, because the reset injection leaves an input offset of about 0.56 LSB there with nominal devices, and the inputs sit at code centres. The stretch SNDR is missed at ss_cold, because the input switch lags vin by up to 41 ns near 0.98 V there (see the datasheet's input bandwidth). Four planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL) and data loaded while the code holds the bit-0 trial (logic failures). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
 
 ![One conversion at tt](doc/convert_tt.png)
-
-![imasar_string, 32 segments of four sub-resistors with a dummy pair at each end](doc/imasar_string.png)
-
-![imasar_cap_array, 66 units in common centroid inside a ring of dummies](doc/imasar_cap_array.png)
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
@@ -61,6 +64,8 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 | `make` | synthesises the SAR, writes its netlist, and converts the eight inputs of the specification at tt on transistors, printing vin, code and ideal code |
 | `make test` | the unit tests of the measurement scripts, the SAR testbench in Icarus, and `signoff run` on every configuration in signoff/ |
 | `make layout` | writes the GDS of the drawn cells into build/gds |
+| `make model CORNER=ss_cold` | the model's block runs and records at one corner, five samples |
+| `make flow` | the SAR logic through the kit's stock OpenROAD flow, in build/flow |
 | `make runs` | the design runs outside CI (comparator operating point, latch resolution, plate settling, clock generator timing) |
 | `make crossings` | each block's shortest bench at the crossings that the ranges allow, and convert at the ends of the range |
 | `make edges` | the conversion at ss_cold that once lost clk_sar edges, and its first 2.5 us against a 0.2 ns maximum step, edge by edge |
@@ -69,7 +74,7 @@ The test command of this project is `make test`; `.ci/run` installs what it need
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, Python 3 with numpy, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` uses matplotlib.
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with numpy, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` and `scripts/plot_model.py` use matplotlib.
 
 ## Ports
 
@@ -91,10 +96,12 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 |---|---|
 | spice/ | one SPICE subcircuit a block, the converter without its logic `imasar_core.spice` with the estimated wire loads, and the parent `imasar.spice` |
 | layout/ | one klayout.db script for each drawn cell |
-| rtl/, tb/ | SAR logic, its self-checking testbench, and the wrapper that the convert bench co-simulates |
+| rtl/, tb/ | SAR logic, its self-checking testbenches (with a comparator stand-in, and around the model), the model's record testbench, and the wrapper that the convert bench co-simulates |
+| model/ | the real-number model of the converter |
+| flow/ | the OpenROAD flow's configuration, constraints and run script for the SAR logic |
 | scripts/ | SAR synthesis script, netlist writer, string netlist generator, conversion and layout plots |
 | benches/ | signoff benches (ngspice decks) and their measurement scripts |
 | runs/ | design runs outside CI and their configurations |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet, design notes and the design review table |
