@@ -4,12 +4,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
+import linearity
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ["model/imasar_model.sv", "rtl/imasar_sar.sv"]
 RECORD_TESTBENCH = "tb/imasar_model_tb.sv"
-CODES = 1024
 
 MODES = {
     "dc": ("vin",),
@@ -60,21 +59,10 @@ def plusargs(mode, settings):
 
 
 def read_codes(path, conversions):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelSimError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) != conversions:
-        raise ModelSimError(f"{path} holds {len(lines)} codes, {conversions} expected")
-    codes = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip().isdigit():
-            raise ModelSimError(f"{path}:{number} is not a code: '{line}'")
-        code = int(line)
-        if code >= CODES:
-            raise ModelSimError(f"{path}:{number}: code {code} is out of range")
-        codes.append(code)
-    return np.array(codes, dtype=int)
+    try:
+        return linearity.read_codes(path, conversions)
+    except linearity.LinearityError as error:
+        raise ModelSimError(str(error)) from None
 
 
 def run(image, params_path, out_path, mode, conversions, timeout=600, **settings):
