@@ -124,7 +124,7 @@ Reset, and start held low, put the converter in the sampling state with done low
 Performance
 -----------
 
-Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff sim signoff/imasar.toml BENCH --corner CORNER`` runs of the same benches and seeds that the clean-clone CI run uses.
+Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff sim signoff/imasar.toml BENCH --corner CORNER`` runs, and every row of the specification among them was read again, unchanged, in the clean-clone CI run of commit d37074c.
 
 .. list-table::
    :header-rows: 1

@@ -244,4 +244,4 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
      -
 
-The mean conversion over the four corners now costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 9 min 7 s and 67.0 CPU-minutes (66.0 user, 1.0 system), with the drawn cells' DRC, LVS and extraction, their rows, the 32 conversions, the boundary samples and the three faults. Two earlier clean-clone runs of the same benches took 59.9 and 76.2 CPU-minutes, the second while other runs shared the machine. On 2 cores that is about 35 to 40 minutes, against 340 CPU-minutes, and 40.5 minutes on 8 cores, before the logic was co-simulated.
+The mean conversion over the four corners costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` of commit d37074c on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 19 min 54 s and 112.3 CPU-minutes (110.1 user, 2.2 system). It ran the drawn cells' DRC, LVS and extraction and their rows, the 32 conversions with the model's agreement runs at tt, the boundary samples, the 20 model runs, the logic testbenches, the OpenROAD flow and the four faults, whose reruns took 358 s of the run's wall time. On 2 cores that is about 60 minutes. The clean-clone run before the model, the logic bench around it and the flow (commit d7221db) took 9 min 7 s and 67.0 CPU-minutes.

@@ -27,7 +27,7 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below are from `signoff sim` runs of the benches, seeds and corners that the clean-clone CI run uses, and each names its bench and whether it comes from the schematic, the extracted layout or the model.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit d37074c, 19 min 54 s and 112.3 CPU-minutes on 8 cores, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
