@@ -115,14 +115,13 @@ def level(value, vdd, what):
 
 def dac(folder, header, netlist):
     run_deck("dac", folder, header, netlist)
-    taps = wrdata.read(Path(folder) / "model_taps.txt", ["msb", "lsb", "refl", "weights"])
+    taps = wrdata.read(Path(folder) / "model_taps.txt", ["msb", "lsb", "weights"])
     weight_msb, weight_lsb = (float(value) for value in taps["weights"][:2])
     boundary.check_weights(weight_msb, weight_lsb)
     msb, lsb = taps["msb"], taps["lsb"]
     if len(msb) != 33 or np.any(np.diff(msb) <= 0) or np.any(np.diff(lsb) <= 0):
         raise BlockError("string taps do not rise over 33 points")
-    return {"tap_msb": list(msb), "tap_lsb": list(lsb), "vrefl_node": float(taps["refl"][0]),
-            "weight_msb": weight_msb, "weight_lsb": weight_lsb}
+    return {"tap_msb": list(msb), "tap_lsb": list(lsb), "weight_msb": weight_msb, "weight_lsb": weight_lsb}
 
 
 # comparator offset

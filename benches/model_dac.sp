@@ -43,7 +43,7 @@ cpn pn 0 10f
 set num_threads=1
 save rlm m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 rhm
 + rll l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 rhl
-+ vrefl vx vxr
++ vx vxr
 
 * tap voltages
 op
@@ -57,8 +57,6 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
 end
 let msb[32] = v(rhm)
 let lsb[32] = v(rhl)
-let refl = vector(33)
-let refl = refl * 0 + v(vrefl)
 
 * transfer of each plate into vx - vxr
 ac lin 1 100k 100k
@@ -73,11 +71,10 @@ set numdgt=15
 setplot new
 let msb = op1.msb
 let lsb = op1.lsb
-let refl = op1.refl
 let weights = vector(33)
 let weights = weights * 0
 let weights[0] = ac1.weight_msb
 let weights[1] = ac2.weight_lsb
-wrdata model_taps.txt msb lsb refl weights
+wrdata model_taps.txt msb lsb weights
 .endc
 .end
