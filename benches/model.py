@@ -185,7 +185,7 @@ def tap_node(name, plate, k):
     return f"x{name}.rll" if k == 0 else f"x{name}.l{k}"
 
 
-def settle_steps(name, vrefh):
+def settle_steps(name):
     """For each decision n, each plate's last step as (start, tap): start is the input or a tap."""
     vin, codes = SETTLE_PATHS[name]
     steps = {"msb": [], "lsb": []}
@@ -199,13 +199,13 @@ def settle_steps(name, vrefh):
     return steps
 
 
-def settle(folder, header, netlist, vdd, vrefh):
-    """Largest fraction of each plate's last step left at the decision of each bit, over both paths."""
+def settle(folder, header, netlist, vdd):
+    """Largest fraction of each plate's last step left at the decision of each bit, over the paths."""
     stimulus = [line for name in SETTLE_PATHS for line in code_sources(name, vdd)]
     nodes = set()
     for name in SETTLE_PATHS:
         nodes |= {f"pm{name}", f"pl{name}"}
-        for plate, steps in settle_steps(name, vrefh).items():
+        for plate, steps in settle_steps(name).items():
             for start, now in steps:
                 nodes.add(tap_node(name, plate, now))
                 if start and start[0] == "tap":
@@ -231,7 +231,7 @@ def settle(folder, header, netlist, vdd, vrefh):
 
     worst = {"msb": [0.0] * 10, "lsb": [0.0] * 10}
     for name in SETTLE_PATHS:
-        for plate, steps in settle_steps(name, vrefh).items():
+        for plate, steps in settle_steps(name).items():
             for n, (start, now) in enumerate(steps):
                 if start is None:
                     continue
@@ -278,7 +278,7 @@ def parameters(folder, header, netlist, run, with_noise=True):
     """Every parameter of the model from block runs at this corner and sample."""
     folder = Path(folder)
     taps = dac(folder, header, netlist)
-    settle_msb, settle_lsb = settle(folder, header, netlist, run["vdd"], run["vrefh"])
+    settle_msb, settle_lsb = settle(folder, header, netlist, run["vdd"])
     delay_vin, delay_s = delay(folder, header, netlist, run["vrefh"])
     comparator, sampling = noise_sources(folder, header, netlist, run["vrefh"], run["temp"]) if with_noise else (0, 0)
     return {
@@ -316,7 +316,7 @@ def ramp_range(params, margin_lsb=RAMP_MARGIN_LSB):
     return transition(params, 1) - margin_lsb * lsb, transition(params, CODES - 1) + margin_lsb * lsb
 
 
-def records(folder, params, run):
+def records(folder, params):
     """The model's ramp and sine at this corner and sample, and their figures."""
     folder = Path(folder)
     lsb = params["vrefh"][0] / CODES
@@ -394,8 +394,7 @@ def main():
         return 2
     try:
         params = parameters(folder, header, netlist, run)
-        model_params.write(folder / "model_params.txt", params)
-        figures = {**summary(params), **records(folder, params, run)}
+        figures = {**summary(params), **records(folder, params)}
     except (BlockError, DataError, model_params.ParamError, model_sim.ModelSimError, linearity.LinearityError,
             OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)

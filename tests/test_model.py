@@ -87,7 +87,7 @@ def test_threshold_fails_without_one_clean_crossing(pairs):
 
 
 def test_settle_steps_follow_the_trial_sequence():
-    steps = model.settle_steps("a", 1.5)
+    steps = model.settle_steps("a")
     msb, lsb = steps["msb"], steps["lsb"]
     assert msb[0] == (("vin", 0.0), 16)
     assert msb[1] == (("tap", 16), 24)
