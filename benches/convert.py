@@ -189,7 +189,7 @@ def logic_deck(table, stop, header, netlist):
         lines.append(f"v{node} {node} 0 pwl(")
         lines += [f"+ {time:.6e} {value:.4f}" for time, value in points]
         lines.append("+ )")
-    outputs = " ".join(["sample", *(f"code{i}" for i in range(9, -1, -1)), *(f"data{i}" for i in range(9, -1, -1)), "done"])
+    outputs = " ".join(["sample", "track", *(f"code{i}" for i in range(9, -1, -1)), *(f"data{i}" for i in range(9, -1, -1)), "done"])
     lines += [f"xsar clk_sar rst_n start comp {outputs} vdd_logic 0 imasar_sar",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 2n {stop:.6e}", "wrdata logic.dat i(vlogic)", ".endc", ".end"]

@@ -25,7 +25,7 @@ rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 {vdd} 1 {vdd})
 rstart start_src start 50
 
-xdut vin vrefh vrefl vcom clk clk_sar comp sample code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 imasar_core
+xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 imasar_core
 
 * sar logic
 * build/cosim/imasar_sar.vvp is rtl/imasar_sar.sv in its power-on wrapper, compiled by make sar
@@ -33,11 +33,12 @@ xdut vin vrefh vrefl vcom clk clk_sar comp sample code9 code8 code7 code6 code5 
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n input_load=1f
 ainputs [clk_sar rst_n start comp] [clk_sar_d rst_n_d start_d comp_d] to_logic
-alogic [clk_sar_d rst_n_d start_d comp_d] [sample_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_logic
-aoutputs [sample_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [sample_drive code9_drive code8_drive code7_drive code6_drive code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive data9_drive data8_drive data7_drive data6_drive data5_drive data4_drive data3_drive data2_drive data1_drive data0_drive done_drive] from_logic
+alogic [clk_sar_d rst_n_d start_d comp_d] [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_logic
+aoutputs [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [sample_drive track_drive code9_drive code8_drive code7_drive code6_drive code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive data9_drive data8_drive data7_drive data6_drive data5_drive data4_drive data3_drive data2_drive data1_drive data0_drive done_drive] from_logic
 
 * every output leaves a _1 flip-flop in the gate netlist
 xbuf_sample sample_drive 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1
+xbuf_track track_drive 0 0 vdd vdd track sky130_fd_sc_hd__buf_1
 xbuf_code9 code9_drive 0 0 vdd vdd code9 sky130_fd_sc_hd__buf_1
 xbuf_code8 code8_drive 0 0 vdd vdd code8 sky130_fd_sc_hd__buf_1
 xbuf_code7 code7_drive 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
@@ -61,11 +62,11 @@ xbuf_data0 data0_drive 0 0 vdd vdd data0 sky130_fd_sc_hd__buf_1
 xbuf_done done_drive 0 0 vdd vdd done sky130_fd_sc_hd__buf_1
 
 * estimated pin loads of the gate netlist, sums of the liberty input capacitances at tt
-* clk_sar: 27 flip-flop clocks, rst_n: 27 resets and sets, start: 10 gate inputs, comp: 8 gate inputs
-cpin_clk_sar clk_sar 0 48.3f
-cpin_rst_n rst_n 0 96.7f
-cpin_start start 0 21.7f
-cpin_comp comp 0 19.5f
+* clk_sar: 28 flip-flop clocks, rst_n: 28 resets and sets, start: 9 gate inputs, comp: 7 gate inputs
+cpin_clk_sar clk_sar 0 50.0f
+cpin_rst_n rst_n 0 100.3f
+cpin_start start 0 18.6f
+cpin_comp comp 0 17.2f
 
 * output loads
 cdone done 0 10f

@@ -6,12 +6,14 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import boundary  # noqa: E402
+import lag  # noqa: E402
 import linearity  # noqa: E402
 import model_params  # noqa: E402
 import model_sim  # noqa: E402
@@ -22,6 +24,7 @@ from wrdata import DataError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECK_MINUTES = 10
+BLOCK_WORKERS = 3
 BOLTZMANN = 1.380649e-23
 CODES = 1024
 PERIOD_S = 250e-9
@@ -35,18 +38,20 @@ COARSE_BASE_LSB = -16
 COARSE_STEP_LSB = 2
 FINE_LEVELS_PER_STEP = 16
 
-# settling: decisions of bits 9 to 0 at 0.5 us + n * 250 ns, and the path's input and codes (m, l) at each
+# taps and weights: vx and vxr at the operating point, against vcom
+DAC_OP_LIMIT_V = 10e-3
+
+# settling: decisions of bits 9 to 0 at 0.5 us + n * 250 ns, and each path's input and codes (m, l) at each
+# the inputs sit at the centres of codes 661 and 727, so that Vx stays near vcom while both plates pass
+# the trees' slowest taps near 1 V at ss_cold, into 20 and 21 from above and into 22 and 23 from below
 SETTLE_FIRST_DECISION_S = 0.5e-6
 SETTLE_CODE_LAG_S = 16e-9
 SETTLE_PATHS = {
-    "a": (0.0, [(16, 0), (24, 0), (20, 0), (18, 0), (19, 0), (18, 16), (18, 24), (18, 20), (18, 22), (18, 21)]),
+    "a": (661.5 * 1.5 / 1024,
+          [(16, 0), (24, 0), (20, 0), (22, 0), (21, 0), (20, 16), (20, 24), (20, 20), (20, 22), (20, 21)]),
+    "b": (727.5 * 1.5 / 1024,
+          [(16, 0), (24, 0), (20, 0), (22, 0), (23, 0), (22, 16), (22, 24), (22, 20), (22, 22), (22, 23)]),
 }
-
-# sampling delay: slope of the input ramp and the points where the lag is read
-DELAY_RAMP_START_S = 100e-9
-DELAY_RAMP_STOP_S = 1.6e-6
-DELAY_FIRST_FRACTION = 0.03
-DELAY_LAST_FRACTION = 0.97
 
 # records
 RAMP_MARGIN_LSB = 4
@@ -113,15 +118,26 @@ def level(value, vdd, what):
 
 # taps and weights
 
-def dac(folder, header, netlist):
-    run_deck("dac", folder, header, netlist)
-    taps = wrdata.read(Path(folder) / "model_taps.txt", ["msb", "lsb", "weights"])
+def read_taps(path):
+    """Taps and weights of the dac run, which must hold vx and vxr at vcom for the weights to count."""
+    taps = wrdata.read(path, ["msb", "lsb", "weights", "levels"])
     weight_msb, weight_lsb = (float(value) for value in taps["weights"][:2])
     boundary.check_weights(weight_msb, weight_lsb)
     msb, lsb = taps["msb"], taps["lsb"]
     if len(msb) != 33 or np.any(np.diff(msb) <= 0) or np.any(np.diff(lsb) <= 0):
         raise BlockError("string taps do not rise over 33 points")
-    return {"tap_msb": list(msb), "tap_lsb": list(lsb), "weight_msb": weight_msb, "weight_lsb": weight_lsb}
+    vx, vxr, vcom = (float(value) for value in taps["levels"][:3])
+    for name, value in (("vx", vx), ("vxr", vxr)):
+        if abs(value - vcom) > DAC_OP_LIMIT_V:
+            raise BlockError(f"{name} sits at {value:.4f} V in the dac run, {(value - vcom) * 1e3:+.1f} mV from vcom, "
+                             f"so the preamp's input and the weights are not those of a decision")
+    return {"tap_msb": list(msb), "tap_lsb": list(lsb), "weight_msb": weight_msb, "weight_lsb": weight_lsb,
+            "vx": vx, "vxr": vxr}
+
+
+def dac(folder, header, netlist):
+    run_deck("dac", folder, header, netlist)
+    return read_taps(Path(folder) / "model_taps.txt")
 
 
 # comparator offset
@@ -164,6 +180,14 @@ def offset(folder, header, netlist, vdd, vrefh, weight_msb):
 
 # plate settling
 
+def path_lines(name):
+    """The path's input source and its converter dac."""
+    vin, _ = SETTLE_PATHS[name]
+    bits = " ".join(f"{name}{bit}" for bit in range(9, -1, -1))
+    return [f"vin_{name} in_{name} 0 {vin:.12g}",
+            f"x{name} {bits} in_{name} refh rst rst_b boost boost_b smp smp_b cnv cnv_b com vdd pm{name} pl{name} dac_path"]
+
+
 def code_sources(name, vdd):
     """PWL sources of a path's code bits: the sampling code, then each trial after its decision."""
     _, codes = SETTLE_PATHS[name]
@@ -200,11 +224,11 @@ def settle_steps(name):
 
 
 def settle(folder, header, netlist, vdd):
-    """Largest fraction of each plate's last step left at the decision of each bit, over the paths."""
-    stimulus = [line for name in SETTLE_PATHS for line in code_sources(name, vdd)]
+    """Largest fraction of each plate's last step left at the decision of each bit, over the paths, and Vx's range."""
+    stimulus = [line for name in SETTLE_PATHS for line in (*path_lines(name), *code_sources(name, vdd))]
     nodes = set()
     for name in SETTLE_PATHS:
-        nodes |= {f"pm{name}", f"pl{name}"}
+        nodes |= {f"pm{name}", f"pl{name}", f"x{name}.vx"}
         for plate, steps in settle_steps(name).items():
             for start, now in steps:
                 nodes.add(tap_node(name, plate, now))
@@ -241,27 +265,25 @@ def settle(folder, header, netlist, vdd):
                 fraction = (at(f"p{plate[0]}{name}", decided) - target) / (origin - target)
                 if abs(fraction) > abs(worst[plate][9 - n]):
                     worst[plate][9 - n] = fraction
-    return worst["msb"], worst["lsb"]
+
+    # above vdd or below vss the reset switch's junctions conduct and the run is no conversion
+    vx = np.concatenate([table[f"v(x{name}.vx)"] for name in SETTLE_PATHS])
+    vx_range = (float(vx.min()), float(vx.max()))
+    if vx_range[0] < 0 or vx_range[1] > vdd:
+        raise BlockError(f"Vx runs from {vx_range[0]:.3f} V to {vx_range[1]:.3f} V in the settling run, "
+                         f"outside 0 V and vdd {vdd:.2f} V")
+    return worst["msb"], worst["lsb"], vx_range
 
 
-# sampling delay
+# sampling delay, the held-charge lag against vin
 
-def delay(folder, header, netlist, vrefh):
-    run_deck("delay", folder, header, netlist)
-    table = wrdata.read(Path(folder) / "model_delay.txt", ["v(vin_src)", "v(pm)"], min_rows=10)
-    time = table["scale"]
-    slope = vrefh / (DELAY_RAMP_STOP_S - DELAY_RAMP_START_S)
-    points = np.linspace(DELAY_FIRST_FRACTION, DELAY_LAST_FRACTION, model_params.DELAY_POINTS) * vrefh
-    vin, lag = [], []
-    for point in points:
-        when = DELAY_RAMP_START_S + point / slope
-        plate = float(np.interp(when, time, table["v(pm)"]))
-        source = float(np.interp(when, time, table["v(vin_src)"]))
-        vin.append(plate)
-        lag.append((source - plate) / slope)
-    if any(value < 0 or value > PERIOD_S for value in lag):
-        raise BlockError(f"sampling delay {max(lag) * 1e9:.3g} ns out of range")
-    return vin, lag
+def delay(folder, header, netlist):
+    run_deck("lag", folder, header, netlist, template=BENCHES / "lag.sp")
+    table = wrdata.read(Path(folder) / "lag.txt", lag.NAMES, single_scale=True, min_rows=100)
+    vin, _, lags, _ = lag.lags(lag.samplings(table))
+    if any(value < 0 or value > PERIOD_S for value in lags):
+        raise BlockError(f"sampling delay {max(lags) * 1e9:.3g} ns out of range")
+    return list(vin), list(lags)
 
 
 # comparator and sampling noise
@@ -274,21 +296,35 @@ def noise_sources(folder, header, netlist, vrefh, temp):
     return figures["vx_noise_uv"] * 1e-6, sampling
 
 
-def parameters(folder, header, netlist, run, with_noise=True):
-    """Every parameter of the model from block runs at this corner and sample."""
+def block_workers():
+    """Threads for a sample's independent block runs, one ngspice each: several when the machine has
+    cores to spare, as when signoff reruns a fault's samples one at a time, and one when it is busy,
+    where overlapping runs cost CPU time and save no time. The runs' results do not depend on it."""
+    spare = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return BLOCK_WORKERS if spare > BLOCK_WORKERS else 1
+
+
+def block_runs(folder, header, netlist, run, with_noise=True):
+    """Every parameter of the model from block runs at this corner and sample, and the runs' own figures."""
     folder = Path(folder)
     taps = dac(folder, header, netlist)
-    settle_msb, settle_lsb = settle(folder, header, netlist, run["vdd"])
-    delay_vin, delay_s = delay(folder, header, netlist, run["vrefh"])
-    comparator, sampling = noise_sources(folder, header, netlist, run["vrefh"], run["temp"]) if with_noise else (0, 0)
-    return {
+    with ThreadPoolExecutor(max_workers=block_workers()) as pool:
+        settling = pool.submit(settle, folder, header, netlist, run["vdd"])
+        delaying = pool.submit(delay, folder, header, netlist)
+        offsetting = pool.submit(offset, folder, header, netlist, run["vdd"], run["vrefh"], taps["weight_msb"])
+        noises = pool.submit(noise_sources, folder, header, netlist, run["vrefh"], run["temp"]) if with_noise else None
+        settle_msb, settle_lsb, vx_range = settling.result()
+        delay_vin, delay_s = delaying.result()
+        comparator_offset = offsetting.result()
+        comparator, sampling = noises.result() if noises else (0, 0)
+    params = {
         "vrefh": [run["vrefh"]],
         "vrefl": [0.0],
         "tap_msb": taps["tap_msb"],
         "tap_lsb": taps["tap_lsb"],
         "weight_msb": [taps["weight_msb"]],
         "weight_lsb": [taps["weight_lsb"]],
-        "offset": [offset(folder, header, netlist, run["vdd"], run["vrefh"], taps["weight_msb"])],
+        "offset": [comparator_offset],
         "settle_msb": settle_msb,
         "settle_lsb": settle_lsb,
         "delay_vin": delay_vin,
@@ -298,6 +334,18 @@ def parameters(folder, header, netlist, run, with_noise=True):
         "clk_sar_delay": [SETTLE_CODE_LAG_S],
         "seed": [run["seed"]],
     }
+    figures = {
+        "dac_vx_op_v": taps["vx"],
+        "dac_vxr_op_v": taps["vxr"],
+        "settle_vx_min_v": vx_range[0],
+        "settle_vx_max_v": vx_range[1],
+    }
+    return params, figures
+
+
+def parameters(folder, header, netlist, run, with_noise=True):
+    """Every parameter of the model from block runs at this corner and sample."""
+    return block_runs(folder, header, netlist, run, with_noise)[0]
 
 
 # static transfer of the model, for the ramp's ends
@@ -393,8 +441,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 2
     try:
-        params = parameters(folder, header, netlist, run)
-        figures = {**summary(params), **records(folder, params)}
+        params, checks = block_runs(folder, header, netlist, run)
+        figures = {**summary(params), **checks, **records(folder, params)}
     except (BlockError, DataError, model_params.ParamError, model_sim.ModelSimError, linearity.LinearityError,
             OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)

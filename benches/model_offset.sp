@@ -12,19 +12,18 @@ vvcom vcom_src 0 {vcom}
 rvcom vcom_src vcom 1k
 vlsb lsb 0 0
 
-* phases through the clock generator's own output cells, so that rst falls at the same rate
-* rst falls 16 ns after the clk edge at 250 ns, as after clk_sar at ss_cold, then smp and cnv 3 ns apart
+* phases from the clock generator, which sees one clk edge, at 250 ns: sample falls when clk_sar
+* follows it, as it leaves the sar's flip-flop, so rst falls at this corner's own delay. track closes
+* the boosted switches from 100 ns. the latch has a clock of its own, so the delay cells switch once
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 xlclk clk 0 0 vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
-vrst_in rst_in 0 pwl(0 {vdd} 266n {vdd} 267n 0)
-vsmp_in smp_in 0 pwl(0 {vdd} 269n {vdd} 270n 0)
-vcnv_in cnv_in 0 pwl(0 0 272n 0 273n {vdd})
-xrst_b rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_4
-xrst rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4
-xsmp_b smp_in 0 0 vdd vdd smp_b sky130_fd_sc_hd__inv_4
-xsmp smp_b 0 0 vdd vdd smp sky130_fd_sc_hd__inv_4
-xcnv_b cnv_in 0 0 vdd vdd cnv_b sky130_fd_sc_hd__inv_4
-xcnv cnv_b 0 0 vdd vdd cnv sky130_fd_sc_hd__inv_4
+vedge edge 0 pwl(0 0 250n 0 251n {vdd})
+vtrack_on track_on 0 pwl(0 0 100n 0 101n {vdd})
+xsample clk_sar 0 0 vdd vdd sample sky130_fd_sc_hd__inv_1
+xtrack_b sample track_on 0 0 vdd vdd track_b sky130_fd_sc_hd__nand2_1
+xtrack track_b 0 0 vdd vdd track sky130_fd_sc_hd__inv_1
+xcg edge sample track edge_lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_clockgen
+csar clk_sar 0 50f
 
 * msb tap: level n is decided at 0.5 us + n * 250 ns and changes 16 ns after that clk edge
 vmsb msb 0 pwl(0 {v0+base}
@@ -38,7 +37,7 @@ vmsb msb 0 pwl(0 {v0+base}
 + 4.016u {v0+base+14*step} 4.017u {v0+base+15*step})
 
 * sampling network and comparator as in the core
-xsw vin msb lsb 0 vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd 0 imasar_switches
+xsw vin msb lsb 0 vcom pm pl vx vxr rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_switches
 xcap pm pl 0 vx vxr 0 imasar_cap_array
 cwpm pm 0 5f
 cwpl pl 0 5f

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-DELAY_POINTS = 16
+DELAY_POINTS = 5
 
 # name: number of values
 SIZES = {

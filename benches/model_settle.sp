@@ -1,8 +1,8 @@
 imasar model block run: msb and lsb plates through the trial steps of two conversions
-.options num_threads=1
+.options num_threads=1 klu
 
 * one converter dac: strings, trees, switches, array and preamp as in the core
-.subckt dac_path c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vin_src refh rst rst_b smp smp_b cnv cnv_b com_src vdd pm pl
+.subckt dac_path c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vin_src refh rst rst_b boost boost_b smp smp_b cnv cnv_b com_src vdd pm pl
 rvrefh refh refh_pin 1
 rvrefl vrefl 0 1
 rrhm refh_pin rhm 0.5
@@ -19,7 +19,7 @@ xtm rlm m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m
 xtl rll l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 c4 c3 c2 c1 c0 lsb vdd 0 imasar_tap_tree
 rvin vin_src vin 1k
 rcom com_src com 1k
-xsw vin msb lsb vrefl com pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd 0 imasar_switches
+xsw vin msb lsb vrefl com pm pl vx vxr rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_switches
 xcap pm pl vrefl vx vxr 0 imasar_cap_array
 cwpm pm 0 5f
 cwpl pl 0 5f
@@ -33,19 +33,21 @@ cpn pn 0 10f
 vvdd vdd 0 {vdd}
 vvrefh refh 0 {vrefh}
 vvcom com 0 {vcom}
-vlow low 0 0
 
 * phases through the clock generator's own output cells
+* the boosted switches close at 100 ns, once their capacitors have charged from the operating point.
 * rst falls 16 ns after the clk edge at 250 ns, as after clk_sar at ss_cold, then smp and cnv 3 ns apart
 vrst_in rst_in 0 pwl(0 {vdd} 266n {vdd} 267n 0)
-vsmp_in smp_in 0 pwl(0 {vdd} 269n {vdd} 270n 0)
+vboost_in boost_in 0 pwl(0 0 100n 0 101n {vdd} 266n {vdd} 267n 0)
+vsmp_in smp_in 0 pwl(0 0 100n 0 101n {vdd} 269n {vdd} 270n 0)
 vcnv_in cnv_in 0 pwl(0 0 272n 0 273n {vdd})
 xrst_b rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_4
 xrst rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4
+xboost_b boost_in 0 0 vdd vdd boost_b sky130_fd_sc_hd__inv_4
+xboost boost_b 0 0 vdd vdd boost sky130_fd_sc_hd__inv_4
 xsmp_b smp_in 0 0 vdd vdd smp_b sky130_fd_sc_hd__inv_4
 xsmp smp_b 0 0 vdd vdd smp sky130_fd_sc_hd__inv_4
 xcnv_b cnv_in 0 0 vdd vdd cnv_b sky130_fd_sc_hd__inv_4
 xcnv cnv_b 0 0 vdd vdd cnv sky130_fd_sc_hd__inv_4
 
-* the path samples 0 v and converges near 0.9 v, through the trees' slowest taps at ss_cold
-xa a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 low refh rst rst_b smp smp_b cnv cnv_b com vdd pma pla dac_path
+* the paths, their inputs and their code sources are added by benches/model.py

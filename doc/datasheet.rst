@@ -5,7 +5,7 @@ imasar is a 10-bit, 250 kS/s successive-approximation ADC for a general-purpose 
 
     Vx = VCOM + (32/33)(VMSB - Vin) + (1/33)VLSB
 
-Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step, and no missing code appears at an MSB boundary. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, whose other input is a replica node vxr held by an identical reset switch. Conversion control is synthesised SystemVerilog on sky130_fd_sc_hd. One conversion takes 16 cycles of the 4 MHz clock.
+Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step, and no missing code appears at an MSB boundary. The input is sampled through a bootstrapped nfet, whose gate a MIM capacitor holds at vin + vdd while it samples, so its resistance does not depend on vin. Vx and the comparator's other input, a replica node vxr, are reset to vcom through two matched nfets boosted by one driver. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch. Conversion control is synthesised SystemVerilog on sky130_fd_sc_hd. One conversion takes 16 cycles of the 4 MHz clock.
 
 Block diagram
 -------------
@@ -21,8 +21,8 @@ Block diagram
            | msb           | lsb
    vin --> imasar_switches --> pm, pl --> imasar_cap_array --> vx, vxr
    vcom -->       ^                                            |
-                  | rst, smp, cnv                        imasar_preamp
-           imasar_clockgen <-- clk                             |
+                  | rst, boost, smp, cnv                 imasar_preamp
+           imasar_clockgen <-- clk, sample, track              |
               | clk_sar, lclk ---------------------------> imasar_latch
               v                                                | comp
            imasar_sar <----------------------------------------+
@@ -47,7 +47,7 @@ Ports
      - 1.5 V and 0 V reference. The two strings draw about 130 uA from vrefh.
    * - vcom
      - input
-     - 0.9 V for the reset of vx and vxr. It carries no DC current.
+     - 0.9 V for the reset of vx and vxr. It carries no DC current, only the charge that lifts the reset switches' bootstrap at each sampling.
    * - vin
      - input
      - 0 to 1.5 V
@@ -113,18 +113,18 @@ A conversion is 16 clocks. The SAR registers are clocked by clk_sar, which is cl
    * - 0
      - data takes the finished code and done rises, if a whole conversion has completed since reset or since start rose. Sampling begins and the code presets to 512.
    * - 1 to 4
-     - The input is sampled onto the MSB plate and Vx is held at vcom.
+     - The input is sampled onto the MSB plate through the bootstrapped switch, and Vx and vxr are held at vcom through the boosted reset switches.
    * - 5
-     - Sampling ends. The sampling instant is the fall of rst, shortly after this edge.
+     - Sampling ends. The sampling instant is the fall of rst and of the reset switches' boost, shortly after this edge. The input switch opens next, then the MSB tap reaches the plate.
    * - 6 to 15
      - Bits 9 to 0 are taken from the comparator. code[9:5] drives the MSB tree and code[4:0] the LSB tree.
 
-Reset, and start held low, put the converter in the sampling state with done low. The first done after reset comes at the edge 0 that follows one whole conversion, 16 clocks after reset is released with start high. start falling in mid-conversion abandons that conversion without a done. The SAR logic's flow (below) assumes that rst_n and start change at the falling edge of clk. A source that drives them from the rising edge of clk would race clk_sar.
+Reset, and start held low, put the converter in its idle state with done low: Vx and vxr are held at vcom by small transmission gates, the input switch is open, the boost capacitors charge, and the MSB plate rests on the tap of code 512. The input switch closes only in the sampling steps of a conversion, so the first conversion after reset, or after any time in idle, samples with full boost. In a first conversion after start rises sampling lasts four clocks, from edge 1 to edge 5. The first done after reset comes at the edge 0 that follows one whole conversion, 16 clocks after reset is released with start high. start falling in mid-conversion abandons that conversion without a done. The SAR logic's flow (below) assumes that rst_n and start change at the falling edge of clk. A source that drives them from the rising edge of clk would race clk_sar.
 
 Performance
 -----------
 
-Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff sim signoff/imasar.toml BENCH --corner CORNER`` runs, and every row of the specification among them was read again, unchanged, in the clean-clone CI run of commit d37074c.
+Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit de85e41.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0
      - 0
      - 0
-     - +1
+     - -1 (one input)
      - convert, schematic, nominal devices
    * - Model code minus transistor code, eight inputs (1 LSB)
      - 0
@@ -149,7 +149,7 @@ Every figure below names its bench and what it was simulated on. Schematic means
      -
      - convert, model from block runs with nominal devices and no noise
    * - Supply current, vdd and vrefh, logic included (500 uA at tt)
-     - 187 uA
+     - 190 uA
      -
      -
      -
@@ -161,28 +161,28 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0
      - model, five samples, code-density ramp
    * - DNL, largest magnitude (0.7 LSB)
-     - +0.33 to +0.39
-     - -0.44 to +0.39
-     - -0.44 to +0.39
-     - -0.44 to +0.39
+     - -0.39 to +0.33
+     - -0.56 to +0.39
+     - -0.44 to +0.33
+     - -0.44 to +0.45
      - model, five samples
    * - INL after a two-point fit, largest magnitude (1.5 LSB)
-     - -0.31 to +0.38
-     - -0.41 to +0.45
-     - -0.34 to +0.37
-     - -0.30 to +0.38
+     - -0.30 to +0.33
+     - -0.41 to +0.48
+     - -0.31 to +0.34
+     - -0.35 to +0.35
      - model, five samples
    * - SNDR, near-Nyquist sine, 1024 points (58 dB, stretch)
-     - 59.8 to 60.4 dB
-     - 42.5 to 44.1 dB
-     - 59.2 to 60.0 dB
-     - 59.8 to 60.1 dB
+     - 60.4 to 60.8 dB
+     - 60.9 to 61.1 dB
+     - 60.4 to 60.8 dB
+     - 59.8 to 60.3 dB
      - model, five samples
    * - ENOB
-     - 9.64 to 9.74
-     - 6.76 to 7.03
-     - 9.54 to 9.67
-     - 9.65 to 9.70
+     - 9.74 to 9.81
+     - 9.83 to 9.86
+     - 9.74 to 9.81
+     - 9.64 to 9.72
      - model, five samples
    * - Worst MSB step against 32 LSB steps, mean plus 3 sigma (0.4 LSB)
      - 0.239 LSB
@@ -191,26 +191,26 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0.243 LSB
      - boundary, extracted string and array, 30 samples
    * - Comparator noise at vin (0.25 LSB rms at ss_hot)
-     - 0.144 LSB
-     - 0.126 LSB
+     - 0.143 LSB
+     - 0.125 LSB
      - 0.153 LSB
-     - 0.158 LSB
+     - 0.164 LSB
      - noise at ss_hot, elsewhere the model's noise run (mean of five samples), schematic preamp and latch, an estimate from .noise
    * - Sampling (kT/C) noise at vin
-     - 0.076 LSB
-     - 0.066 LSB
-     - 0.079 LSB
+     - 0.075 LSB
+     - 0.065 LSB
      - 0.081 LSB
+     - 0.084 LSB
      - model, from the capacitance at Vx
 
-Both the transistors and the model convert the eight inputs to 51, 192, 319, 448, 511, 608, 767 and 972, the ideal codes.
+The transistors convert the eight inputs to 51, 192, 319, 448, 511, 608, 767 and 972, the ideal codes, at tt, ss_cold and ss_hot, and the model does so at tt. At ff_hot 0.0754395 V reads 50, one below its code, and the other seven are exact: the offset error there with nominal devices is +0.68 LSB, so the first transition lies at 1.68 LSB and a code centre 0.18 LSB below the next transition up reads one low (see below).
 
 DNL is measured on a ramp of 18 hits a code that includes the comparator and sampling noise, so part of it is the scatter of the hit counts (one hit is 0.056 LSB).
 
 Offset and gain error
 ~~~~~~~~~~~~~~~~~~~~~
 
-Offset and gain are untrimmed. Offset error is the first transition's distance from 1 LSB, and gain error the span from the first to the last transition against 1022 LSB, both from the model's ramp. The systematic figure comes from nominal devices, and the 3 sigma figure from the mean and standard deviation of the five samples, which is a coarse estimate.
+Offset and gain are untrimmed. Offset error is the first transition's distance from 1 LSB, positive when the codes read low, and gain error the span from the first to the last transition against 1022 LSB, both from the model's ramp. The systematic figure comes from the model with nominal devices (``signoff sim signoff/imasar.toml model --samples 0`` at each corner), and the 3 sigma figure from the mean and standard deviation of the five samples of the CI run, which is a coarse estimate.
 
 .. list-table::
    :header-rows: 1
@@ -222,47 +222,79 @@ Offset and gain are untrimmed. Offset error is the first transition's distance f
      - ss_hot
      - ff_hot
    * - Offset error, nominal devices
-     - -0.09 LSB
-     - +0.28 LSB
-     - +0.02 LSB
-     - -0.32 LSB
+     - +0.54 LSB
+     - +0.40 LSB
+     - +0.27 LSB
+     - +0.68 LSB
    * - Offset error, mean and 3 sigma of five samples
-     - 0.80 +- 1.80 LSB
-     - 1.20 +- 2.26 LSB
-     - 0.98 +- 2.22 LSB
-     - 0.56 +- 1.80 LSB
+     - 0.47 +- 6.44 LSB
+     - 0.23 +- 6.75 LSB
+     - 0.05 +- 6.56 LSB
+     - 0.61 +- 6.37 LSB
    * - Gain error, nominal devices
      - -0.34 LSB
      - -0.32 LSB
      - -0.31 LSB
      - -0.32 LSB
    * - Gain error, mean and 3 sigma of five samples
-     - -0.26 +- 0.42 LSB
-     - -0.22 +- 0.29 LSB
-     - -0.24 +- 0.44 LSB
-     - -0.28 +- 0.41 LSB
+     - -0.25 +- 0.19 LSB
+     - -0.23 +- 0.14 LSB
+     - -0.23 +- 0.21 LSB
+     - -0.29 +- 0.24 LSB
 
-The offset comes mostly from the comparator: the reset injection that vxr does not cancel and the mismatch of the preamp and latch pairs (0.6 to 0.8 LSB rms over the five samples). The gain error comes from the 1 Ohm and 0.5 Ohm in each reference path, which carry the strings' current.
+The offset comes mostly from the comparator. The reset injection that vxr does not cancel makes the codes read 0.35 LSB low at tt, 0.21 LSB at ss_cold and 0.36 LSB at ff_hot with nominal devices (run reset_injection, with the core's 5 fF loads on Vx and vxr and the input through 1 kOhm). The random part is mostly the preamp's mismatch: run preamp_offset gives 2.05 mV rms at the preamp's input over 30 samples at tt, 1.6 LSB of input, and the five samples of the model split into -1.78 to +2.76 LSB from the preamp, -1.39 to +0.54 LSB from the latch behind the preamp's gain and +0.11 to +0.62 LSB from the reset injection at tt, in the offset error's sign (the model's offset deck rerun with its nodes saved). Five samples give only a coarse 3 sigma figure. The gain error comes from the 1 Ohm and 0.5 Ohm in each reference path, which carry the strings' current.
 
 Input bandwidth
 ~~~~~~~~~~~~~~~
 
-While sampling, the MSB plate follows vin through the 1 kOhm source, the input switch and the array. Its lag behind a ramp, taken from a block run of the switches and array, is 1.1 to 2.3 ns at tt and 1.0 to 1.3 ns at ff_hot, but rises to 34 to 41 ns near 0.98 V at ss_cold, where both devices of the input switch hardly conduct. A DC input is unaffected. A moving input is sampled late by an amount that depends on its own level, which is distortion, so at ss_cold a full-scale input near Nyquist (124.8 kHz) reaches only 42.5 to 44.1 dB SNDR, against 60.6 to 60.9 dB without the delay. For full resolution at ss_cold the input should change by less than about 1 LSB in 40 ns (37 mV/us), which for a full-scale sine is about 8 kHz. The figures assume the 1 kOhm source, and a larger source impedance lengthens the delay everywhere.
+The converter holds the array's charge at the fall of rst, so a moving input is sampled a little late: through the 1 kOhm source, the input switch and the reset switch of Vx, which carries the array's tracking current. Bench lag reads the held Vx - vxr against ramps of 0.59 V/us, the steepest slope of a full-scale sine near Nyquist, at five levels from 0.1 to 1.4 V, each crossed rising and falling, with the MSB tap at each level in the hold so that Vx sits near vcom as at a decision. The difference of a level's two samplings gives its lag, and their mean the static error of the sampled value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Lag of the held charge behind vin, worst level (5 ns, the project's own row)
+     - 1.71 ns
+     - 2.09 ns
+     - 2.45 ns
+     - 1.36 ns
+   * - Largest lag less the smallest over the five levels (1.5 ns, the project's own row)
+     - 0.026 ns
+     - 0.035 ns
+     - 0.044 ns
+     - 0.015 ns
+   * - Static error of the sampled value over the five levels (0.1 LSB, the project's own row)
+     - 0.0005 LSB
+     - 0.0003 LSB
+     - 0.0021 LSB
+     - 0.0013 LSB
+   * - Lag of the MSB plate alone
+     - 1.19 to 1.21 ns
+     - 1.37 to 1.40 ns
+     - 1.45 to 1.49 ns
+     - 1.02 to 1.06 ns
+
+The bootstrapped switches keep the lag nearly independent of the input level, so it delays a moving input without distorting it. The model applies the lag at each level as its sampling delay. Each further kOhm of source impedance lengthens the lag by about 1.0 ns at tt and 1.2 ns at ss_hot (bench lag with 2 kOhm in place of 1 kOhm, run outside CI: 2.73 ns and 3.61 ns at the worst level), so the 5 ns row holds up to about 3 kOhm at every corner.
 
 .. image:: model_linearity_tt.png
    :alt: DNL and INL of the model at tt, sample 3
 
-DNL and INL of the model at tt, sample 3 (run model, tt).
+DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 993662f, drawn by ``scripts/plot_model.py``).
 
 .. image:: model_spectrum_tt.png
    :alt: Spectrum of the model at tt, sample 3
 
-Spectrum of the 1024-point record at tt, sample 3 (run model, tt), 511 cycles.
+Spectrum of the 1024-point record at tt, sample 3 (run model, tt, same run), 511 cycles.
 
 .. image:: model_spectrum_ss_cold.png
    :alt: Spectrum of the model at ss_cold, sample 1
 
-Spectrum at ss_cold, sample 1 (run model, ss_cold). The sampling delay near 0.98 V folds distortion around the signal.
+Spectrum at ss_cold, sample 1 (run model, ss_cold, same run). In the first release the sampling delay near 0.98 V folded distortion around the signal here, and the SNDR was 42.5 to 44.1 dB.
 
 Area
 ----
@@ -281,8 +313,8 @@ Area
      - 3,979 um2
      - drawn layout, layout/imasar_cap_array.py
    * - imasar_sar
-     - 3,423 um2 die, 1,645 um2 of cells
-     - the kit's stock OpenROAD flow, 175 standard cells
+     - 3,498 um2 die, 1,707 um2 of cells
+     - the kit's stock OpenROAD flow, 178 standard cells
    * - trees, switches, preamp, latch, clock generator
      - not drawn
      - schematic only
@@ -300,7 +332,7 @@ imasar_cap_array: 66 units in common centroid inside a ring of dummies.
 SAR logic
 ---------
 
-rtl/imasar_sar.sv holds 27 flip-flops. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.81 ns (input comp to code[8] at slow, set by the 5.5 ns that comp leaves before clk_sar at ff_hot) and a worst hold slack of 0.29 ns at fast (run flow). Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
+rtl/imasar_sar.sv holds 28 flip-flops, one of them for track. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.76 ns and a worst hold slack of 0.29 ns (run flow). Its constraints give comp only 5.5 ns before the clk_sar edge that reads it, as at ff_hot. Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
 
 Changes from the published design
 ---------------------------------
@@ -334,4 +366,4 @@ Changes from the published design
 Known limitations
 -----------------
 
-The near-Nyquist SNDR at ss_cold is 42.5 to 44.1 dB against the stretch figure of 58 dB, because of the sampling delay near 0.9 V described under Input bandwidth. At ff_hot every one of the eight inputs reads one code high, because the reset injection leaves an input offset of about 0.56 LSB with nominal devices, and the inputs sit at code centres. Both are listed in ``signoff/pending``.
+At ff_hot 0.0754395 V reads 50 for 51 with nominal devices, because the offset error there is +0.68 LSB and the eight inputs sit at code centres. At tt the offset error with nominal devices is +0.54 LSB, a little over the 0.5 LSB that the design plan allots to it, while the codes at tt are exact. The code rows allow 2 LSB at every corner, so it meets them. The comparator's random offset is about 1.6 LSB rms from the preamp alone (run preamp_offset, 30 samples at tt), and the offset is untrimmed. The input range from 0 to vdd, power-down and the calibration of the MSB step are not built yet, and stand in ``signoff/pending``.

@@ -33,6 +33,9 @@ Latch sign wrong at ff_hot with reltol 1e-4
 Code flipped by the solver at 0.7492676 V
    Run convert_reltol on the schematic string and array gave code 511 at reltol 1e-4 and 512 at 1e-5, with bit-0 margins of +1.284 mV and -1.237 mV. The MSB decision at that input has only 0.004 mV and 0.045 mV left at its strobe, because the reset offset (0.50 LSB at tt) puts the code centre near a transition, so the latch decided differently and every later decision followed. On the extracted cells, which the sign-off simulates, both settings give the same codes and the margins agree within 0.031 mV at 0.7492676 V, 0.0754395 V and 0.2819824 V. The cause is the reset offset, listed as ``reset_offset``.
 
+Comparator offset read from too few samples
+   The first release's model bench gave comparator offsets of 0.06 to 1.56 LSB at tt over its five samples, about 0.6 LSB rms, and the datasheet quoted 0.6 to 0.8 LSB rms. With the bootstrapped switches the same five seeds give -2.31 to +3.06 LSB at tt and -2.81 to +3.06 LSB over the four corners (clean-clone CI run of commit 73036c4). The model's offset deck, rerun outside signoff with Vx, vxr and the preamp's outputs saved, splits each tt sample, in LSB of input and positive where the codes read low, into the reset injection that vxr does not cancel (+0.11 to +0.62 LSB, against -0.38 to -0.34 LSB on the first release), the preamp (-1.78 to +2.76 LSB, against +0.01 to +1.29 LSB) and the latch behind the preamp's gain (-1.39 to +0.54 LSB). The preamp is the same cell in both. Run preamp_offset, the preamp alone with its inputs at vcom, gives 2.05 mV rms at its input over 30 samples at tt (-2.77 to +5.03 mV), 1.6 LSB of input, so the first release's five samples read low and five samples are too few for this figure. The offset is untrimmed and no row of the specification judges its spread. No change to the preamp has been tried, and no split of its offset between its 16 um x 0.5 um pair and its 4.4 um x 1 um bleed sources has been run. Halving the share of either takes four times its area and its capacitance, which slows the preamp. The model's ramp runs from each sample's own first and last transitions, so its counts hold at any offset.
+
 Set-reset latch metastable after .op
    A failed operating point left the NAND set-reset latch between its states, drawing about 90 uA at ff_hot. The comparator benches set its nodes with ``.nodeset`` or ``.ic``.
 
@@ -70,7 +73,7 @@ Power-gating cell in the netlist
    abc first mapped a gate onto ``sky130_fd_sc_hd__lpflow_isobufsrc_1``, an isolation cell for power gating. ``dfflibmap`` and ``abc`` now exclude the ``lpflow_*`` and ``probe*`` cells.
 
 Offset from the reset injection
-   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It is within the code rows, but it uses the whole 0.5 LSB offset budget at tt, and no fix has been tried yet. With the drawn array and the co-simulated logic the eight inputs convert exactly at tt, ss_cold and ss_hot, and every one reads one code high at ff_hot (clean-clone CI run).
+   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It was within the code rows, but it used the whole 0.5 LSB offset budget at tt, and with the drawn array and the co-simulated logic every one of the eight inputs read one code high at ff_hot (clean-clone CI run of commit d37074c). The bootstrapped reset switches (see Sampling), 1.5 um each on one shared driver, changed its size and its sign. Run reset_injection with the core's 5 fF loads now gives Vx 0.44 mV above vxr at tt, 0.27 mV at ss_cold and 0.45 mV at ff_hot, through the 1 kOhm source, so that the codes read 0.35, 0.21 and 0.36 LSB low, where the first release's injection made them read high. The eight inputs convert exactly at tt, ss_cold and ss_hot, and at ff_hot 0.0754395 V reads 50 for 51 and the other seven are exact (clean-clone CI run of commit de85e41). With nominal devices the model's offset error, which adds the preamp's and the latch's systematic offsets and the strings' ends, is +0.54 LSB at tt, +0.40 LSB at ss_cold, +0.27 LSB at ss_hot and +0.68 LSB at ff_hot (the codes read low; ``signoff sim signoff/imasar.toml model --samples 0``), so at tt it is a little over the 0.5 LSB that the plan allots. The code rows hold. No fix has been tried.
 
 Layout
 ------
@@ -100,19 +103,55 @@ Plate weights read low with the preamp on a large step
    The first model runs took both weights from a 1 V step on each plate with the preamp on vx and vxr, as the boundary bench does on the array alone. The LSB weight then read 0.921 of 1/32 of the MSB weight at tt, because a step that large drives the preamp's pair far out of balance and its input capacitance changes between the two steps. At a decision vx - vxr is near zero, so the weights that set the transitions are the small-signal ones there. ``benches/model_dac.sp`` now drives each plate in turn with an AC source at vx = vxr = vcom, which reads 0.9997 of 1/32 at tt, the array's own ratio.
 
 Block runs slowed by the clock generator
-   The offset run took 24 s for each staircase of 16 decisions at tt, most of it in the 20 delay cells of the clock generator, which the offset does not depend on. rst, smp and cnv are now driven by the clock generator's own output cells (inv_4) from the bench's sources, so the reset switches see the same edges, and a staircase takes 3.7 s. The settling run first had two conversion paths and the clock generator and took 105 s at tt. It now has one path, whose trial steps pass the trees' slowest taps near 0.9 V, and takes 11 s at tt.
+   The offset run took 24 s for each staircase of 16 decisions at tt, most of it in the 20 delay cells of the clock generator, which the offset does not depend on. rst, smp and cnv are now driven by the clock generator's own output cells (inv_4) from the bench's sources, so the reset switches see the same edges, and a staircase takes 3.7 s. The settling run first had two conversion paths and the clock generator and took 105 s at tt. It now has one path, whose trial steps pass the trees' slowest taps near 0.9 V, and takes 11 s at tt. The boosted switches need their phases in order, so the offset run now has the clock generator again, but it sees a single clk edge, at 250 ns, and the latch has a clock of its own. sample falls as clk_sar follows that edge, so rst falls at the corner's own delay, and the delay cells switch once. A staircase then takes 17 s at ss_cold, against 37 s with the clock generator on the running clock. The settling run has two paths again (see below) and runs with KLU, 26 s at ss_cold.
 
 Bit-7 plate step near the dead zone
-   At ss_cold the bit-7 trial moves the MSB plate from tap 24 (1.125 V) to tap 20 (0.94 V), and 0.14 % to 0.23 % of that step is left at the decision over the five samples, about 0.2 LSB. The run plate_settling, which steps the fine select from a settled tap 16, gave only 0.003 LSB, because the plate there never approaches the dead zone from above. The model applies the largest fraction of each bit to every step of that bit, and DNL stays within 0.45 LSB at ss_cold (run model, five samples). No change to the tree has been made.
+   At ss_cold the bit-7 trial moves the MSB plate from tap 24 (1.125 V) to tap 20 (0.94 V), and 0.14 % to 0.23 % of that step is left at the decision over the five samples, about 0.2 LSB. The run plate_settling, which steps the fine select from a settled tap 16, gave only 0.003 LSB, because the plate there never approaches the dead zone from above. The settling run first sampled 0 V and tried taps up to 24, which put Vx near 1.87 V at ss_cold, above vdd, and it missed taps 22 and 21. It now follows two conversions, of 0.968994 V (code 661) and 1.065674 V (code 727), whose MSB trials go 16, 24, 20, 22, 21 and 16, 24, 20, 22, 23, so taps 20 and 21 are entered from above, 22 from both sides and 23 from below, and Vx stays between 0.62 and 1.04 V at ss_cold (printed as settle_vx_min_v and settle_vx_max_v, and the run fails outside the rails). The worst MSB residue is then the bit-4 return from tap 21 to tap 20 of the first path, 0.22 to 0.33 mV on the plate (0.15 to 0.23 LSB) at ss_cold, where the LSB plate's steps kick the MSB plate while tap 20 is slow. The model applies the largest fraction of each bit to every step of that bit, and DNL stays within 0.56 LSB at ss_cold (run model, five samples). No change to the tree has been made.
 
 Sampling delay near 0.9 V at ss_cold
-   The run of the input switch and array gives a lag of pm behind vin of 1.1 to 2.3 ns at tt, but 34 to 41 ns near 0.98 V at ss_cold, where both devices of the input switch hardly conduct. With that delay the model's near-Nyquist SNDR is 42.5 to 44.1 dB at ss_cold, against 60.6 to 60.9 dB without it, and 59.2 to 60.4 dB at the other corners. The stretch figure of 58 dB is therefore missed at ss_cold. No fix has been tried. A wider input switch, or one of low-threshold devices, adds junctions on pm, which the MSB settling at ss_cold would then have to carry.
+   The first release took the sampling delay as the lag of pm behind vin, 1.1 to 2.3 ns at tt and 34 to 41 ns near 0.98 V at ss_cold, and the model's near-Nyquist SNDR at ss_cold was 42.5 to 44.1 dB. The held charge lags further, because the Vx reset switch carries the array's tracking current (see Sampling below), so that figure was optimistic. The model's delay now comes from the held-charge run.
+
+Floating plates pulled off vcom in the weights run
+   ``benches/model_dac.sp`` held the floating Vx and vxr at vcom through 1 TOhm, and the switches' leakage (about 5.8 pA at 85 C) pulled both to 0.074 to 0.079 V at ss_hot and 0.063 to 0.068 V at ff_hot. The preamp's pair was then off and its input capacitance missing, so weight_msb read 0.888 at ss_hot and 0.864 at ff_hot, 2.8 % and 4.3 % high, and the model's input-referred noise read 3 to 4 % low. The holds are now 0.3 GOhm and noiseless, which leaves Vx at 0.8983 V at ss_hot and moves weight_msb by 3e-5 against an ideal hold. The run prints dac_vx_op_v and dac_vxr_op_v and fails when either is more than 10 mV from vcom (run model, five samples at ss_hot and ff_hot: weight_msb 0.864 to 0.865 and 0.827 to 0.829).
+
+Fresh clone without the Python packages
+   On a fresh clone ``make`` stopped at "there is no file build/gds/imasar_string.gds", because the convert target did not build the drawn cells, and with numpy absent every post script failed after about 14 CPU-minutes of simulation, since only ``.ci/run`` installed the packages. ``make`` now builds the GDS before it converts, and every target that simulates first runs the target ``packages``, which imports each package of ``requirements.txt`` in ``$(PYTHON)`` and in the ``python3`` that signoff runs, installs the list with pip when one is missing, and stops when it cannot. ``.ci/run`` installs from the same list. Tried in a clone with an empty virtual environment as ``$(PYTHON)``: the check installed numpy, pytest and klayout and built both GDS files (8.8 s), and the whole ``make`` then converted the eight inputs to their ideal codes (4 min 53 s, 29.5 CPU-minutes). With numpy removed and pip cut off from its index, ``make`` stopped at the check with exit 2, before synthesis and before any simulation. That try was made on the tree before the bootstrapped switches. On commit de85e41 it was made again in a fresh clone with an empty HOME and an empty virtual environment first on PATH, so that both ``$(PYTHON)`` and the ``python3`` of signoff's post scripts lacked every package: the check installed them, and ``make`` synthesised the SAR, built both GDS files and converted the eight inputs to their ideal codes at tt (6 min 29 s, 40.5 CPU-minutes on 8 cores).
 
 Icarus and the model
    A ``case`` on a ``string`` in Icarus 13 raised ``VVP ERROR: %cmp/u operand width mismatch`` on every call while the codes were still written, so the record testbench decodes its mode once into an enum, and ``benches/model_sim.py`` fails on any ``VVP ERROR`` line. Icarus does not support unpacked array parameters, so the model's tables are variables read from the parameter file. The ramp of 18,500 conversions took about 25 s with the input updated every 10 ns and 7 s with it updated once a clock, which the slope estimate at the sampling instant allows on a ramp.
 
 Flow temporary files
    The stock flow left its GUI runtime folder and Yosys' Liberty cache in /tmp. ``flow/run.sh`` gives the tools a temporary folder of their own and removes it at exit.
+
+Sampling
+--------
+
+Held charge behind the input
+   The converter holds the charge of the array at the fall of rst, so the sampled value lags vin through the input switch and the 1 kOhm source on pm, and also through the reset switch of Vx, which carries the array's tracking current. Run lag reads the held Vx - vxr against ramps of 0.59 V/us through 1 kOhm at five levels, each crossed once rising and once falling, and takes the lag at each level from the pair's difference. On the first release (commit 832f74e, with this bench's ports fitted to it, in its first form with msb held at 0.75 V) it gave 1.60 to 2.88 ns at tt, of which pm's own lag was 0.93 to 2.12 ns, and 13.8 to 46.6 ns at ss_cold, where pm lagged by 1.2 to 34.8 ns. About 12.6 ns of the lag at ss_cold is the 16 um reset NMOS, about 20 kOhm at vcom near its threshold, and up to 34 ns near 0.98 V is the input transmission gate in its dead zone. With that held-charge delay the model's near-Nyquist SNDR of the first release is 40.0 to 41.5 dB at ss_cold and 59.9 to 60.4 dB at tt (run model, five samples, on that commit).
+
+Bootstrapped switches
+   The input switch is now a 4 um nfet whose gate a 200 fF MIM capacitor holds at vin + vdd while it samples, with its body on the capacitor's bottom plate, so its resistance no longer follows vin (about 200 ohm at every level and corner). The reset switches of Vx and vxr are 1.5 um nfets driven by one such driver from vcom, about 800 ohm. Small transmission gates hold Vx and vxr at vcom in idle, when the input switch is open and the capacitors charge. Run lag, in its present form (see the note on reading the held charge near vcom), gives 1.69 to 1.71 ns at tt, 2.06 to 2.09 ns at ss_cold, 2.41 to 2.45 ns at ss_hot and 1.34 to 1.36 ns at ff_hot, a spread of at most 0.044 ns, and the model's near-Nyquist SNDR is 60.4 to 60.8 dB at tt, 60.9 to 61.1 dB at ss_cold, 60.4 to 60.8 dB at ss_hot and 59.8 to 60.3 dB at ff_hot (run model, five samples, in the clean-clone CI run of commit de85e41).
+
+Offset of 4 LSB from the boosted reset switches
+   With two 4 um reset switches, each with its own driver, the first conversion at tt read 444 for 448. When the boosted switches open, their channel charge splits between vcom and the array, and the two sides of the array reach AC ground through unequal impedances: pm through the input switch and 1.2 kOhm, pr directly on vrefl. Vx dipped by 70 mV and vxr by 25 mV at the instant (ss_cold), and the held difference was 4.6 mV. The reset switches are now 1.5 um on one shared driver, and each driver releases its bottom plate two inverter delays after its phase falls, so that no current runs from vcom to vss through the driver while the switches open. Run lag then reads the held difference at vin = vmsb as 0.1 to 0.4 LSB at every corner, and convert gives the ideal code at tt, ss_cold and ff_hot for the inputs tried.
+
+Kit junction models in a transient
+   The kit's parasitic diode subcircuits for the isolated p-well (sky130_fd_pr__model__parasitic__diode_pw2dn) and the deep n-well (diode_ps2dn) carried 6 uA at 0.8 V of reverse bias in a transient at ss_cold, and 1.4 uA at 85 C, while an operating point gave none. One of them also stalled the solver ("Timestep too small") where its node reached its cathode's voltage. The wells' junctions are therefore given as capacitance from the kit's cj and cjsw at the drawn areas, and their leakage, below a picoampere from the kit's js, is left out.
+
+Terminal voltages above 1.95 V
+   With the deep n-well on vdd, the bottom plate's p-well dipped about 0.14 V below vss when the switch opened and reached 2.04 V from the deep n-well at ff_hot, and with the middle node's p-well under the boosted n-well that junction reached 2.45 V. The bottom plate's p-well now sits in a deep n-well joined to the boosted n-well on top, so it is never more than vdd below it, and the middle node has a deep n-well of its own on vdd. Run bootstrap_stress then gives at most 1.911 V between any two terminals of any device at ff_hot and 1.724 V at ss_cold, at vin = 0, 0.98 and 1.5 V. Only the boosted well's junction to the substrate is above, 2.46 to 3.02 V, which the plan allows.
+
+Gate droop at ff_hot
+   The boosted gates drooped by 146 to 182 mV over a 1.25 us sampling phase at ff_hot, through the subthreshold current of the 0.15 um devices that hold top and the gate off: the pfet that charges top from vdd, the pfet that lifts the pass gate's control, and the nfet above the discharge stack. These three now have 0.5 um channels, and run bootstrap_stress gives a droop of at most 0.06 mV at ff_hot and 0.02 mV at ss_cold.
+
+Boost capacitor recharged in the hold phase
+   A shorter lag bench, with 200 ns between samplings, read 5.3 to 7.5 ns at ss_cold, because the 0.5 um charging pfet does not refill the capacitor in that time. A conversion leaves 2.75 us, and idle is longer still, so the bench keeps 500 ns between samplings, where it reads the same lag as with 500 ns of sampling and 500 ns of hold.
+
+Lag bench on the clock generator
+   With the clock generator and the latch in the deck, run lag took 39 to 51 s for its ten samplings, and the model bench runs it once for every sample. Its 20 phase-delay cells ripple at every edge of sample and set no figure here, because the held charge is fixed where rst and boost fall together. The deck now drives rst, boost, smp and cnv through the clock generator's output cells (inv_4) from the bench, with rst and boost falling together and smp 3 ns and cnv 6 ns later, and loads the preamp with 10 fF in place of the latch. It takes 6 s at ff_hot and reads the same lag within 0.01 ns.
+
+Held charge read far from vcom
+   The lag bench first held msb at 0.75 V, so that in each hold Vx sat up to 0.56 V from vcom, and it took the array's weight from a line through the five levels' held values. The array's weight is not constant there: a 20 mV step of msb in each hold gives 0.853 with Vx at vcom and 0.853 to 0.888 with Vx 0.19 to 0.57 V away at tt, through the capacitance of the preamp's gates and the switches' junctions on Vx, which moves with Vx. A conversion decides with Vx near vcom, so that change costs it nothing, but the bench read its lag off the wrong weight: a spread of 0.095 ns at tt where the lag is flat within 0.026 ns. Worse, with the boost fault planted, the held charge at ss_cold followed vin so poorly that the fitted weight came to 0.45, and the bench stopped with "weight 0.4513 of the held charge out of range". signoff counts an error as no catch, so the clean-clone CI run of commit 73036c4 failed its faults check. The deck now puts msb at each sampling's own level, so that Vx holds near vcom as at a decision, and steps msb by 20 mV in each hold, so that each level has its own weight from the array alone, whatever the input switch does. A pair's difference gives the lag and its mean the static error of the sampled value, which is a row of its own, held_charge_error (0.1 LSB). On the design the static error is at most 0.0021 LSB (ss_hot). With the boost fault the three rows fail at every corner with figures: lag 15.7 to 117.9 ns and static error 163 to 212 LSB (``signoff sim`` in a copy with the fault's patch), and the faults check of the clean-clone CI runs of commits 993662f and de85e41 counts it caught.
 
 Runs outside CI
 ---------------
@@ -144,21 +183,24 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
    * - hold_droop
      - ff_low_hot, ff_hot
      - Vx held at 1.55 V (vin = 0, trial 512) for 2.5 us moves Vx - vxr by at most 0.006 LSB, against 0.1 LSB.
-   * - reset_injection
+   * - reset_injection, first release
      - tt, ss_cold, ff_hot
-     - Offset left by the reset injection, Vx against vxr: 0.70 mV, 0.05 mV and 1.01 mV with the input through 1 kOhm.
+     - Offset left by the reset injection, Vx against vxr: 0.70 mV, 0.05 mV and 1.01 mV with the input through 1 kOhm, with 20 fF on Vx and vxr where the core has 5 fF.
    * - convert_reltol
      - tt
      - Convert at 0.7492676 V with reltol 1e-5 gives code 512 and 1.232 mV at Vx at the bit-0 strobe, against code 512 and 1.263 mV at reltol 1e-4.
    * - convert at 0.0754395 V
      - ff_low_hot
      - Code 51, exact, with 1.29 mV at Vx at the bit-0 strobe and Vx up to 1.494 V.
-   * - convert at the ends of the range
+   * - convert at the ends of the range, first release
      - tt
      - vin = 0 converts to code 0 with Vx up to 1.570 V, and vin = 1.5 V to code 1023 with Vx down to 0.215 V.
-   * - crossings
+   * - crossings, first release
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
      - Every block bench above, noise and boundary work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.156 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.009 LSB, and the reset offset at most 0.93 mV (ff_low_hot).
+   * - crossings (``make crossings``, with the bootstrapped switches)
+     - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
+     - Every block bench above, noise, boundary, lag and bootstrap_stress work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.164 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.005 LSB, and the reset offset at most 0.57 mV (ss_high_cold, 5 fF loads). The lag is 1.58 to 1.81 ns, its spread at most 0.037 ns and the static error at most 0.0043 LSB. Terminal pairs reach at most 1.921 V (ss_high_cold, 1.9 V at -40 C) and the boosted wells 3.09 V to the substrate. At tt vin = 0 converts to 0 with Vx up to 1.555 V, and vin = 1.5 V to 1023 with Vx down to 0.230 V. The run took 652 s on 8 cores and 17.0 CPU-minutes.
    * - boundary, extracted, 30 samples
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
      - Mean plus 3 sigma of the worst step 0.243, 0.236, 0.245 and 0.235 LSB, against 0.4 LSB (means 0.043 to 0.048 LSB, sigma 0.064 to 0.066 LSB).
@@ -171,6 +213,27 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
    * - edges (``make edges``)
      - ss_cold
      - 0.983642578 V converts to 671, the ideal code, with done at the 16th clk_sar edge. Over 2.5 us the deck's settings and a 0.2 ns maximum step agree at every clk_sar edge and every latch decision.
+   * - lag on the first release (commit 832f74e)
+     - tt, ss_cold
+     - Held charge behind vin: 1.60 to 2.88 ns at tt and 13.8 to 46.6 ns at ss_cold, where pm alone lagged by 1.2 to 34.8 ns (see Sampling).
+   * - bootstrap_stress (``make bootstrap``)
+     - ff_hot, ss_cold
+     - At vin = 0, 0.98 and 1.5 V, the largest voltage between any two terminals of any device of both drivers and the three switches is 1.911 V at ff_hot and 1.724 V at ss_cold, against 1.95 V. Only the boosted wells' junctions to the substrate are above it, 2.46 to 3.02 V. The boosted gates droop by at most 0.058 mV over the sampling phase at ff_hot and 0.014 mV at ss_cold. ``make bootstrap`` took 807 s on 8 cores and 25.2 CPU-minutes.
+   * - convert_empty (``make bootstrap``)
+     - tt, ss_cold
+     - Both boost capacitors at 0 V at the start: 0.0754395 V converts to 51 and 1.4245605 V to 972, the ideal codes, with done at the 16th clk_sar edge. The input switch's gate stands 1.42 to 1.66 V above vin and the reset switches' 1.49 to 1.55 V above vcom at the first fall of sample, so the capacitors charge in the reset and idle before it.
+   * - bootstrap_idle and convert_idle (``make bootstrap``)
+     - ff_hot
+     - The switch cell alone idles for 1 ms at vin = 0 and 1.5 V: both boost capacitors hold 1.8994 V from start to end, their lowest value too. The conversion of 1.4245605 V that starts from the plates' voltages it leaves gives 972, the ideal code, with done at the 16th edge.
+   * - convert_pair (``make bootstrap``)
+     - ss_cold
+     - 1.4245605 V then 0.0754395 V, stepped at 3.9 us, convert to 972 and 51 with done at the 16th and 32nd clk_sar edges, Vx between 0.29 and 1.49 V.
+   * - reset_injection (``make bootstrap``)
+     - tt, ss_cold, ff_hot
+     - With the core's 5 fF loads, Vx keeps 0.44 mV, 0.27 mV and 0.45 mV more than vxr through the 1 kOhm source, so the codes read 0.35, 0.21 and 0.36 LSB low.
+   * - preamp_offset, 30 samples
+     - tt
+     - The preamp alone with both inputs at vcom: 2.05 mV rms at its input (-2.77 to +5.03 mV), gain -3.8 to -4.8, 1.6 LSB of input at the array's weight.
    * - ringing of the other transient decks
      - ss_cold
      - Sign changes of each node's step after each edge, the mark of trapezoidal ringing: none above 0.2 mV on the clocks of clockgen_timing. comp rings by 3.6 mV in comparator_op, where it has no load, comp_neg by 0.28 mV in latch_resolve, and clk and sample by 0.6 and 1.35 mV in sar_smoke, where done still comes at edge 16 with the right codes. rst and smp move by 1 to 11 mV in hold_droop and reset_injection with only 2 or 3 sign changes, which is coupling, not ringing. None of these decks decides a figure of the specification.
@@ -223,9 +286,19 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
      -
      -
-   * - model, one sample, block runs and the model's three records
+   * - model, one sample, block runs and the model's three records, first release
      - 32.4 s
      - 32.0 s
+     -
+     -
+   * - model, one sample, with the lag deck and the offset run on the clock generator, nominal devices (36.8 s of wall time with three block runs overlapping)
+     - 66.2 s
+     -
+     -
+     -
+   * - lag, ten samplings
+     - 6.4 s
+     -
      -
      -
    * - model's agreement runs in convert's post script, one input
@@ -245,3 +318,5 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
      -
 
 The mean conversion over the four corners costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` of commit d37074c on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 19 min 54 s and 112.3 CPU-minutes (110.1 user, 2.2 system). It ran the drawn cells' DRC, LVS and extraction and their rows, the 32 conversions with the model's agreement runs at tt, the boundary samples, the 20 model runs, the logic testbenches, the OpenROAD flow and the four faults, whose reruns took 358 s of the run's wall time. On 2 cores that is about 60 minutes. The clean-clone run before the model, the logic bench around it and the flow (commit d7221db) took 9 min 7 s and 67.0 CPU-minutes.
+
+With the bootstrapped switches, the lag bench and the fifth fault, the clean-clone run of commit 73036c4 took 35 min 6 s and 137.6 CPU-minutes and failed its faults check (see the note on reading the held charge near vcom). Its spec check took 898 s and its faults 1181 s, most of it the tree fault's rerun of the model, whose 20 samples signoff runs one at a time at about 55 s each. Commit 993662f overlapped each sample's block runs in three threads at every sample: the faults took 838 s, but in the spec check, where signoff already runs eight runs at once, the threads crowded the cores, and it took 1089 s. The whole run took 32 min 35 s and 164.1 CPU-minutes. The model bench now overlaps a sample's block runs only when the machine has more than three cores to spare, as in a fault's rerun, and runs them one after another otherwise, as always on a 2-core machine. The clean-clone run of commit de85e41 took 30 min 12 s and 160.3 CPU-minutes (157.9 user, 2.4 system; spec check 1082 s, faults 700 s), with SIGNOFF PASS on every configuration and the same figures as commit 993662f. On 2 cores that is about 90 minutes, since the tree fault's rerun then runs its samples one at a time on one core. Why the spec check took 1082 s in both later runs against 898 s for commit 73036c4, and the whole run about 23 more CPU-minutes, is not known: the decks differ only in the lag bench's steps of msb, and a lag run costs 6.4 s as before. The run of 73036c4 was the machine's first after it started. No run has been made to separate the two.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The comparator's random offset is about 2 LSB rms, so a ramp overdriven by a fixed 2 LSB loses codes 0 and 1 in about half of the sample sets.
      - major
      - Each sample's ramp runs past that sample's own offset and gain error by a fixed margin.
-     - The model bench with five samples at every corner, whose ramp runs from each sample's own first and last transitions 4 LSB outward (comparator offsets of -0.19 to +2.19 LSB met so far). ``tests/test_model.py``: with an offset of +9 or -9 LSB a ramp overdriven by the margin alone leaves an end code without a hit, and the sample's own range counts every code.
+     - The model bench with five samples at every corner, whose ramp runs from each sample's own first and last transitions 4 LSB outward (comparator offsets of -0.19 to +2.19 LSB in the first release, and -2.81 to +3.06 LSB with the bootstrapped switches, with no missing code). ``tests/test_model.py``: with an offset of +9 or -9 LSB a ramp overdriven by the margin alone leaves an end code without a hit, and the sample's own range counts every code.
      - done
    * - R16
      - The model takes the sampled input as vin, but at ss_cold the sampling time constant runs from 1 ns at the rails to 30 ns near 0.9 V, which costs a near-Nyquist sine about 12 LSB of error.
@@ -139,4 +139,63 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The convert deck's integration is chosen so that every flip-flop and the set-reset latch change once per edge at every corner, and the convert window keeps no slack for a late done.
      - ``make edges``: the conversion at ss_cold at 0.983642578 V, and its first 2.5 us compared edge by edge with a 0.2 ns maximum step. Every convert run prints done_clock_edges and comp_decisions, and fails if comp moves twice in one latch cycle or done comes late. Run convert_reltol on the extracted cells.
      - done
-
+   * - R20
+     - A boost capacitor charged only while the converter is not sampling is empty at the first conversion after reset, because reset and start low held the sampling state: the input switch's gate sits at vin and pm never follows it. After 1 ms of idle at ff_hot leakage drains it. If power-down held the SAR through its synchronous path while it stopped clk_sar, a conversion frozen at bit 4 with vin = 1.5 V would leave Vx near -0.37 V.
+     - critical
+     - The idle state is rst on, input switch open and capacitors charging, so the input switch closes only in a conversion's sampling steps. The SAR's output track is high only then, and the clock generator gives smp and the reset switches' boost from it. Power-down forces the idle state asynchronously and an interrupted conversion gives no done.
+     - The logic bench around the model and the reset test check track in every case (low in reset and idle, never high when sample is low). ``make bootstrap``: convert with both capacitors at 0 V at tt and ss_cold, and convert at ff_hot from the state that a 1 ms idle run of the switch cell leaves. The power-down cases (a logic case with pd raised at clock 10, the rows after pd falls) come with the modes.
+     - done, power-down open
+   * - R21
+     - While tracking, the array's current flows through the Vx reset NMOS, about 20 kOhm at vcom at ss_cold, so the held charge lags vin by about 17 ns more than pm, and its exponential law adds a second harmonic. The first release read the lag as pm behind vin, so the model printed an SNDR that the held charge would not reach.
+     - major
+     - Lag and the model's sampling delay are defined on the held charge, Vx - vxr at the fall of rst against ramps of vin, and both reset switches are boosted, about 800 Ohm.
+     - The bench lag at every corner, with the rows held_charge_lag (5 ns), held_charge_lag_spread (1.5 ns) and held_charge_error (0.1 LSB), msb at each level so that Vx holds near vcom, and the array's weight from a step of msb in each hold; the model's delay is taken from the same deck. Run lag on the first release at tt and ss_cold, in the design notes. The fault boost_bottom_phase fails all three rows at every corner.
+     - done
+   * - R22
+     - With the boundary error's common part 0.045 +- 0.06 LSB and segments of 0.02 LSB rms, a calibration with coarse steps or one measured step leaves the calibrated row above 0.1 LSB in most seed sets.
+     - major
+     - Trim steps of at most 0.025 LSB, the common part as the mean of all 31 steps in both signs, measurement error within 0.01 LSB rms, and the calibrated row at 0.12 LSB.
+     - The trim-search bench and the calibrated boundary row, with the calibration.
+     - open (calibration)
+   * - R23
+     - An off PMOS feed of about 1.5 mm leaks about 10 uA from the two strings at ff, 1.7 V, 85 C in power-down, against 5 uA.
+     - major
+     - Power-down by an NMOS footer at the vrefl end of each string.
+     - The idle rows in both ranges and the one-device runs of the feed, with the modes.
+     - open (modes)
+   * - R24
+     - In the usual bootstrap the discharge stack's middle node sits at vdd - Vth, so one device carries vin + Vth (2.15 V at vin = 1.5 V), and NMOS devices on boosted nodes see 3.4 V to the substrate.
+     - major
+     - The stack's middle node is held at vdd while sampling, NMOS devices on boosted nodes sit in isolated p-wells, and only the boosted well's junction to the substrate may exceed 1.95 V.
+     - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. The range-1 input vin = vdd comes with the modes.
+     - done, vdd input open
+   * - R25
+     - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
+     - major
+     - Vx and vxr held through 0.3 GOhm, noiseless, and the run fails when either sits more than 10 mV from vcom.
+     - The model bench prints dac_vx_op_v and dac_vxr_op_v at every corner and sample. ``tests/test_model.py``: an operating point 11 mV off fails, 9 mV passes, and the first release's ss_hot point fails.
+     - done
+   * - R26
+     - Run reset_injection loaded Vx and vxr with 20 fF where the core has 5 fF, and the offset at ff_hot was quoted three ways.
+     - minor
+     - The run has the core's loads, one figure is quoted with its run, and the model's offset run falls at each corner's own rst timing.
+     - Run reset_injection with the core's 5 fF loads (``make bootstrap``): Vx keeps 0.44 mV more than vxr at tt, so the codes read 0.35 LSB low, 0.27 mV at ss_cold (0.21 LSB) and 0.45 mV at ff_hot (0.36 LSB), through the 1 kOhm source. The README and the datasheet quote these. The model's offset run sees one clk edge through the clock generator, so rst falls at the corner's own delay.
+     - done
+   * - R27
+     - The model's settling run put Vx near 1.87 V at ss_cold and missed taps 22 and 21 next to the dead zone.
+     - minor (risk)
+     - Two conversion paths keep Vx within the rails and pass the dead-zone taps from above and below.
+     - The model bench prints settle_vx_min_v and settle_vx_max_v (0.62 and 1.04 V at ss_cold) and fails outside the rails. The worst MSB residue moved to bit 4 (0.15 to 0.23 LSB), and DNL stays within 0.56 LSB.
+     - done
+   * - R28
+     - The convert bench reads only the first done after reset, so back-to-back conversions never ran on transistors.
+     - minor (risk)
+     - Two conversions back to back, the second far from the first.
+     - Run convert_pair (``make bootstrap``) at ss_cold: 1.4245605 V then 0.0754395 V, stepped at 3.9 us, convert to 972 and 51 with done at the 16th and 32nd clk_sar edges. Vx stays between 0.29 and 1.49 V.
+     - done
+   * - R29
+     - On a fresh clone ``make`` failed for want of the drawn cells' GDS, and without the Python packages every post script failed after about 14 CPU-minutes of simulation.
+     - major
+     - ``make`` builds the GDS first, and every target that simulates checks the packages of ``requirements.txt`` first, installing them with pip when missing, and fails before any simulation when it cannot.
+     - ``make`` in a fresh clone with an empty Python environment, on the tree before the bootstrapped switches and again on commit de85e41, recorded in the design notes.
+     - done

@@ -23,8 +23,8 @@ set_input_delay -clock clk -max [expr {125 - 6.6}] [get_ports {rst_n start}]
 set_input_delay -clock clk -min [expr {125 - 16}] [get_ports {rst_n start}]
 
 # the next decision is taken at the clk edge 250 - 16 ns after clk_sar at ss_cold, and the
-# trees need 200 ns after a select change, so sample and code settle within 34 ns
-set_output_delay -clock clk -max [expr {250 - 34}] [get_ports {sample code[*]}]
+# trees need 200 ns after a select change, so sample, track and code settle within 34 ns
+set_output_delay -clock clk -max [expr {250 - 34}] [get_ports {sample track code[*]}]
 
 # data and done are read at the next rising edge of clk, 250 ns - td after clk_sar
 set_output_delay -clock clk -max 16 [get_ports {data[*] done}]

@@ -13,7 +13,7 @@ module imasar_model (
 
   localparam int TAPS = 33;
   localparam int BITS = 10;
-  localparam int DELAY_POINTS = 16;
+  localparam int DELAY_POINTS = 5;
 
   // parameters from the block runs
   string params_path;
@@ -37,6 +37,7 @@ module imasar_model (
   logic       clk_sar;
   logic       comp = 1'b0;
   logic       sample;
+  logic       track;
   logic [9:0] code;
   logic [4:0] code_msb;
   logic [4:0] code_lsb;
@@ -64,6 +65,7 @@ module imasar_model (
     .start(start),
     .comp(comp),
     .sample(sample),
+    .track(track),
     .code(code),
     .data(data),
     .done(done)

@@ -4,6 +4,7 @@ module imasar_sar (
   input  logic       start,
   input  logic       comp,
   output logic       sample,
+  output logic       track,
   output logic [9:0] code,
   output logic [9:0] data,
   output logic       done
@@ -35,6 +36,7 @@ module imasar_sar (
     if (!rst_n) begin
       step   <= 4'd0;
       sample <= 1'b1;
+      track  <= 1'b0;
       code   <= FIRST_TRIAL;
       data   <= 10'd0;
       done   <= 1'b0;
@@ -42,12 +44,14 @@ module imasar_sar (
     end else if (!start) begin
       step   <= 4'd0;
       sample <= 1'b1;
+      track  <= 1'b0;
       code   <= FIRST_TRIAL;
       done   <= 1'b0;
       full   <= 1'b0;
     end else begin
       step   <= step_next;
       sample <= step_next <= LAST_SAMPLING_STEP;
+      track  <= step_next <= LAST_SAMPLING_STEP;
 
       if (step_next == 4'd0) begin
         code <= FIRST_TRIAL;

@@ -8,7 +8,7 @@ rrefh refh t32 1
 rrefl t0 0 1
 xstring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 0 imasar_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd 0 sel2 sel1 sel0 msb vdd 0 imasar_tap_tree
-xswitches vin msb t0 t0 vcom pm pl vx vxr rst rst_b 0 vdd vdd 0 vdd 0 imasar_switches
+xswitches vin msb t0 t0 vcom pm pl vx vxr rst rst_b 0 vdd 0 vdd vdd 0 vdd 0 imasar_switches
 xarray pm pl t0 vx vxr 0 imasar_cap_array
 rin vin 0 1k
 * preamp gate and wiring estimate

@@ -1,4 +1,4 @@
-.subckt imasar_clockgen clk sample lclk clk_sar rst rst_b smp smp_b cnv cnv_b vdd vss
+.subckt imasar_clockgen clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd vss
 
 * latch clock
 xlclk clk vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
@@ -18,31 +18,41 @@ xtdc4 td4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * about 30 flip-flop clock pins
 xsarclk td4 vss vss vdd vdd clk_sar sky130_fd_sc_hd__clkbuf_8
 
-* phase delays of sample
+* phase delays
 * 5 stages each: at least 1 ns between phases at ff_hot
 xs1_1 sample vss vss vdd vdd s1_1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xs1_2 s1_1 vss vss vdd vdd s1_2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xs1_3 s1_2 vss vss vdd vdd s1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xs1_4 s1_3 vss vss vdd vdd s1_4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xs1_5 s1_4 vss vss vdd vdd s1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs2_1 s1 vss vss vdd vdd s2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs2_2 s2_1 vss vss vdd vdd s2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs2_3 s2_2 vss vss vdd vdd s2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs2_4 s2_3 vss vss vdd vdd s2_4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs2_5 s2_4 vss vss vdd vdd s2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs3_1 s2 vss vss vdd vdd s3_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs3_2 s3_1 vss vss vdd vdd s3_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs3_3 s3_2 vss vss vdd vdd s3_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs3_4 s3_3 vss vss vdd vdd s3_4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xs3_5 s3_4 vss vss vdd vdd s3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt1_1 track vss vss vdd vdd t1_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt1_2 t1_1 vss vss vdd vdd t1_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt1_3 t1_2 vss vss vdd vdd t1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt1_4 t1_3 vss vss vdd vdd t1_4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt1_5 t1_4 vss vss vdd vdd t1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt2_1 t1 vss vss vdd vdd t2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt2_2 t2_1 vss vss vdd vdd t2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt2_3 t2_2 vss vss vdd vdd t2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt2_4 t2_3 vss vss vdd vdd t2_4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt2_5 t2_4 vss vss vdd vdd t2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt3_1 t2 vss vss vdd vdd t3_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt3_2 t3_1 vss vss vdd vdd t3_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt3_3 t3_2 vss vss vdd vdd t3_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt3_4 t3_3 vss vss vdd vdd t3_4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xt3_5 t3_4 vss vss vdd vdd t3 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * non-overlapping phases
-* rst rises after cnv falls and falls first, so it sets the sampling instant
+* rst holds vx in idle too, and falls first at the end of sampling, so it sets the sampling instant.
+* boost drives the bootstrapped reset switches only while sampling, and falls with rst. the input
+* switch follows track, so it stays open in idle while its capacitor charges, and cnv keeps the msb
+* tap on pm then
 xrstb sample s1 vss vss vdd vdd rst_b sky130_fd_sc_hd__nand2_2
 xrst rst_b vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
-xsmpb s1 s2 vss vss vdd vdd smp_b sky130_fd_sc_hd__nand2_2
+xboostb sample s1 t1 vss vss vdd vdd boost_b sky130_fd_sc_hd__nand3_2
+xboost boost_b vss vss vdd vdd boost sky130_fd_sc_hd__inv_4
+xsmpb t1 t2 vss vss vdd vdd smp_b sky130_fd_sc_hd__nand2_2
 xsmp smp_b vss vss vdd vdd smp sky130_fd_sc_hd__inv_4
-xcnvn sample s3 vss vss vdd vdd cnv_raw sky130_fd_sc_hd__nor2_2
+xcnvn track t3 vss vss vdd vdd cnv_raw sky130_fd_sc_hd__nor2_2
 xcnv cnv_raw vss vss vdd vdd cnv_b sky130_fd_sc_hd__inv_4
 xcnvb cnv_b vss vss vdd vdd cnv sky130_fd_sc_hd__inv_4
 

@@ -1,4 +1,4 @@
-.subckt imasar_core vin vrefh vrefl vcom clk clk_sar comp sample code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss
+.subckt imasar_core vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * reference wiring, 0.5 ohm and 0.1 pf to each string
 * the 0.5 ohm includes the string's own 0.15 ohm feed, which capacitance-only extraction drops
@@ -18,7 +18,7 @@ xtm rlm tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15 tm16 t
 xtl rll tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 tl16 tl17 tl18 tl19 tl20 tl21 tl22 tl23 tl24 tl25 tl26 tl27 tl28 tl29 tl30 tl31 code4 code3 code2 code1 code0 lsb vdd vss imasar_tap_tree
 
 * sampling network
-xsw vin msb lsb vrefl vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd vss imasar_switches
+xsw vin msb lsb vrefl vcom pm pl vx vxr rst rst_b boost boost_b smp smp_b cnv cnv_b vdd vss imasar_switches
 xcap pm pl vrefl vx vxr vss imasar_cap_array
 * routing between the switches, the preamp and the array's ports, about 50 um each
 * the array's own wiring, which these loads once estimated, is now in its extraction
@@ -32,6 +32,6 @@ xpre vxr vx pp pn vdd vss imasar_preamp
 xlat pp pn lclk comp vdd vss imasar_latch
 
 * control
-xcg clk sample lclk clk_sar rst rst_b smp smp_b cnv cnv_b vdd vss imasar_clockgen
+xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd vss imasar_clockgen
 
 .ends imasar_core

@@ -1,9 +1,47 @@
-.subckt imasar_switches vin msb lsb vrefl vcom pm pl vx vxr rst rst_b smp smp_b cnv cnv_b vdd vss
+.subckt imasar_bootstrap in gate bottom on on_b vdd vss
+
+* boost capacitor, about 210 ff against about 25 ff on the gate
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* charge while off
+* bottom is released late, so that the gate is off before bottom leaves the input and no current
+* flows from it to vss
+xlate1 on_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+xlate2 late vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+* long channels where a device holds the boosted gate or top off, against leakage at ff_hot
+xpct vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbot bottom late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* lift while on
+xpgate top lift gate top sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnin in gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlift lift gate bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnkick lift on bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpunlift top gate lift top sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* discharge while off
+* the middle node sits at vdd while on, so no device of the stack carries more than in
+xnoff gate vdd middle middle sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnstack middle on_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpmiddle vdd on_b middle vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wells
+* bottom is an isolated p-well in a deep n-well on top, joined to the pfets' n-well, so it never sits
+* more than vdd below it and only top's junction to the substrate carries the boost. middle is an
+* isolated p-well in a deep n-well on vdd. the junctions are given as capacitance from the kit's cj and
+* cjsw at the drawn size, because the kit's parasitic diode subcircuits carry microamperes at 0.8 v of
+* reverse bias in a transient here
+cbottom bottom top 30f
+cmiddle middle vdd 10f
+ctop top vss 35f
+.ends imasar_bootstrap
+
+.subckt imasar_switches vin msb lsb vrefl vcom pm pl vx vxr rst rst_b boost boost_b smp smp_b cnv cnv_b vdd vss
 
 * input to msb plate
-* 8 um / 16 um: settles a 1.5 v step to 1e-3 lsb in 1 us at ss_cold, reset switch in series
-xnin vin smp pm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpin vin smp_b pm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bootstrapped, with its body on the driver's bottom plate: about 200 ohm at every input level
+xbin vin gin bin smp smp_b vdd vss imasar_bootstrap
+xnin vin gin pm bin sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vrefl to lsb plate
 * 2 um / 4 um: pl returns to 0 v, where the nfet alone is strong
@@ -20,12 +58,20 @@ xpmsb msb cnv_b pm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 
 xnlsb lsb cnv pl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplsb lsb cnv_b pl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reset of vx and vxr, two identical switches so that their injection is common mode
-* nfet 16 um: about 20 kohm at vcom, ss_cold, where the pfet hardly conducts
+* reset of vx and vxr, two identical pairs of switches so that their injection is common mode
+* bootstrapped from one driver while sampling: about 800 ohm, which carries the array's tracking
+* current. 1.5 um keeps their channel charge small, because the two sides of the array reach ac ground
+* through unequal impedances when they open
+xbrst vcom grst brst boost boost_b vdd vss imasar_bootstrap
+xnbrx vcom grst vx brst sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnbrr vcom grst vxr brst sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* transmission gates hold vx and vxr at vcom in idle, while the boost capacitors charge
+* nfet 4 um: about 80 kohm at vcom, ss_cold, enough to hold a node that only leaks
 * pfet 4 um / 1 um: at ff, 1.7 v, 85 c with vx 70 mv below vdd a 0.15 um pfet leaks 2.5 na (5 lsb over a
 * conversion), the long one leaves 7 pa on vx, mostly junction, against 6 pa on vxr
-xnrstx vcom rst vx vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrstx vcom rst vx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprstx vcom rst_b vx vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrstr vcom rst vxr vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrstr vcom rst vxr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprstr vcom rst_b vxr vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends imasar_switches

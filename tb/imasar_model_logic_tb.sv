@@ -41,10 +41,14 @@ module imasar_model_logic_tb;
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
-      $display("FAIL at %t: %s (sample %b, code %0d, data %0d, done %b)",
-               $time, what, dut.sar.sample, dut.sar.code, data, done);
+      $display("FAIL at %t: %s (sample %b, track %b, code %0d, data %0d, done %b)",
+               $time, what, dut.sar.sample, dut.sar.track, dut.sar.code, data, done);
     end
   endtask
+
+  // the input switch closes only while vx is held at vcom
+  always @(negedge clk)
+    check(!(dut.sar.track === 1'b1 && dut.sar.sample !== 1'b1), "track high while sample low");
 
   // the sar registers move on clk_sar, one clk_sar_delay after clk
   task automatic next_edge();
@@ -54,6 +58,7 @@ module imasar_model_logic_tb;
 
   task automatic check_idle(input string where);
     check(dut.sar.sample === 1'b1, {where, ": sample high"});
+    check(dut.sar.track === 1'b0, {where, ": track low"});
     check(dut.sar.code === FIRST_TRIAL, {where, ": code at first trial"});
     check(done === 1'b0, {where, ": done low"});
     check(data === held, {where, ": data held"});
@@ -93,6 +98,7 @@ module imasar_model_logic_tb;
       next_edge();
       step = k % STEPS;
       check(dut.sar.sample === (step <= 4), $sformatf("%s edge %0d: sample", name, k));
+      check(dut.sar.track === (step <= 4), $sformatf("%s edge %0d: track", name, k));
       if (step <= 5)
         check(dut.sar.code === FIRST_TRIAL, $sformatf("%s edge %0d: first trial", name, k));
       else
@@ -146,8 +152,10 @@ module imasar_model_logic_tb;
 
     // start low at clock 10 and high at clock 30, counted from the last done
     vin = 300.5 * LSB;
-    for (int k = 1; k <= 10; k++)
+    for (int k = 1; k <= 10; k++) begin
       next_edge();
+      check(dut.sar.track === (k <= 4), $sformatf("before start fell, clock %0d: track", k));
+    end
     start = 1'b0;
     for (int k = 11; k <= 29; k++) begin
       next_edge();
@@ -167,6 +175,19 @@ module imasar_model_logic_tb;
     start = 1'b1;
     expect_conversion(700.5, "after short start pulse");
 
+    // start low for two clocks while sampling
+    vin = 222.5 * LSB;
+    for (int k = 1; k <= 2; k++)
+      next_edge();
+    check(dut.sar.track === 1'b1, "track high before start fell");
+    start = 1'b0;
+    for (int k = 3; k <= 4; k++) begin
+      next_edge();
+      check_idle($sformatf("start low while sampling, clock %0d", k));
+    end
+    start = 1'b1;
+    expect_conversion(222.5, "after start low while sampling");
+
     // reset in mid-conversion
     vin = 123.5 * LSB;
     for (int k = 1; k <= 8; k++)
@@ -175,6 +196,11 @@ module imasar_model_logic_tb;
     expect_conversion(123.5, "123.5 after second reset");
     next_edge();
     check(done === 1'b0, "done lasts one clock");
+
+    // reset while sampling
+    check(dut.sar.track === 1'b1, "track high before reset");
+    #20 pulse_reset(1, "reset while sampling");
+    expect_conversion(900.5, "900.5 after reset while sampling");
 
     $display("failures = %0d", failures);
     $finish;

@@ -7,6 +7,7 @@ module imasar_sar_cosim (
   input  logic       start,
   input  logic       comp,
   output logic       sample,
+  output logic       track,
   output logic [9:0] code,
   output logic [9:0] data,
   output logic       done
@@ -22,6 +23,7 @@ module imasar_sar_cosim (
     .start,
     .comp,
     .sample,
+    .track,
     .code,
     .data,
     .done

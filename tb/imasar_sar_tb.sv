@@ -12,6 +12,7 @@ module imasar_sar_tb;
   logic       start;
   logic       comp;
   logic       sample;
+  logic       track;
   logic       done;
   logic [9:0] code;
   logic [9:0] data;
@@ -27,6 +28,7 @@ module imasar_sar_tb;
     .start(start),
     .comp(comp),
     .sample(sample),
+    .track(track),
     .code(code),
     .data(data),
     .done(done)
@@ -48,17 +50,22 @@ module imasar_sar_tb;
   always @(negedge rst_n) reset_seen <= 1'b1;
 
   always @(negedge clk)
-    if (reset_seen && ((^{sample, code, data, done}) === 1'bx)) begin
+    if (reset_seen && ((^{sample, track, code, data, done}) === 1'bx)) begin
       unknown_outputs <= unknown_outputs + 1;
-      $display("unknown output at %t: sample=%b code=%b data=%b done=%b",
-               $time, sample, code, data, done);
+      $display("unknown output at %t: sample=%b track=%b code=%b data=%b done=%b",
+               $time, sample, track, code, data, done);
     end
+
+  // the input switch closes only while vx is held at vcom
+  always @(negedge clk)
+    if (reset_seen)
+      check(!(track === 1'b1 && sample !== 1'b1), "track high while sample low");
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
-      $display("FAIL at %t: %s (sample=%b code=%0d data=%0d done=%b)",
-               $time, what, sample, code, data, done);
+      $display("FAIL at %t: %s (sample=%b track=%b code=%0d data=%0d done=%b)",
+               $time, what, sample, track, code, data, done);
     end
   endtask
 
@@ -69,6 +76,7 @@ module imasar_sar_tb;
 
   task automatic check_idle(input logic [9:0] held, input string where);
     check(sample === 1'b1, {where, ": sample high"});
+    check(track === 1'b0, {where, ": track low"});
     check(code === FIRST_TRIAL, {where, ": code at first trial"});
     check(done === 1'b0, {where, ": done low"});
     check(data === held, {where, ": data held"});
@@ -106,6 +114,7 @@ module imasar_sar_tb;
       next_edge();
       step = k % STEPS;
       check(sample === (step <= 4), $sformatf("%s edge %0d: sample", name, k));
+      check(track === (step <= 4), $sformatf("%s edge %0d: track", name, k));
       if (step <= 5)
         check(code === FIRST_TRIAL, $sformatf("%s edge %0d: first trial", name, k));
       else
@@ -149,8 +158,10 @@ module imasar_sar_tb;
 
     // start low at clock 10 and high at clock 30, counted from the last done
     vin_lsb = 300.5;
-    for (int k = 1; k <= 10; k++)
+    for (int k = 1; k <= 10; k++) begin
       next_edge();
+      check(track === (k <= 4), $sformatf("before start fell, clock %0d: track", k));
+    end
     start = 1'b0;
     for (int k = 11; k <= 29; k++) begin
       next_edge();
@@ -170,6 +181,19 @@ module imasar_sar_tb;
     start = 1'b1;
     expect_conversion(700.5, 700, 10'd300, "after short start pulse");
 
+    // start low for two clocks while sampling
+    vin_lsb = 222.5;
+    for (int k = 1; k <= 2; k++)
+      next_edge();
+    check(track === 1'b1, "track high before start fell");
+    start = 1'b0;
+    for (int k = 3; k <= 4; k++) begin
+      next_edge();
+      check_idle(10'd700, $sformatf("start low while sampling, clock %0d", k));
+    end
+    start = 1'b1;
+    expect_conversion(222.5, 222, 10'd700, "after start low while sampling");
+
     // reset in mid-conversion
     vin_lsb = 123.5;
     for (int k = 1; k <= 8; k++)
@@ -178,6 +202,11 @@ module imasar_sar_tb;
     expect_conversion(123.5, 123, 10'd0, "123.5 after second reset");
     next_edge();
     check(done === 1'b0, "done lasts one clock");
+
+    // reset while sampling
+    check(track === 1'b1, "track high before reset");
+    #20 pulse_reset(1, "reset while sampling");
+    expect_conversion(900.5, 900, 10'd0, "900.5 after reset while sampling");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -11,6 +11,7 @@ import model  # noqa: E402
 import model_params  # noqa: E402
 import model_sim  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 LSB = 1.5 / 1024
 
 
@@ -86,17 +87,93 @@ def test_threshold_fails_without_one_clean_crossing(pairs):
         model.threshold(pairs)
 
 
+# taps and weights
+
+def test_taps_at_vcom_give_the_weights():
+    taps = model.read_taps(CASES / "model_taps_ideal.txt")
+    assert taps["weight_msb"] == pytest.approx(32 / 33)
+    assert taps["weight_lsb"] == pytest.approx(1 / 33)
+    assert taps["tap_msb"][32] == pytest.approx(1.5)
+    assert (taps["vx"], taps["vxr"]) == (0.9, 0.9)
+
+
+def test_floating_plates_pulled_off_vcom_fail():
+    with pytest.raises(model.BlockError, match="vx sits at 0.0750 V"):
+        model.read_taps(CASES / "model_taps_vx_low.txt")
+
+
+@pytest.mark.parametrize("row, level, passes", [
+    (0, 0.909, True),
+    (1, 0.891, True),
+    (0, 0.911, False),
+    (1, 0.889, False),
+])
+def test_each_plate_within_ten_millivolts_of_vcom(tmp_path, row, level, passes):
+    lines = (CASES / "model_taps_ideal.txt").read_text().splitlines()
+    fields = lines[1 + row].split()
+    fields[7] = f"{level:.15e}"
+    lines[1 + row] = " ".join(fields)
+    path = tmp_path / "model_taps.txt"
+    path.write_text("\n".join(lines) + "\n")
+    if passes:
+        assert model.read_taps(path)["vx" if row == 0 else "vxr"] == level
+    else:
+        with pytest.raises(model.BlockError):
+            model.read_taps(path)
+
+
+# settling paths
+
 def test_settle_steps_follow_the_trial_sequence():
     steps = model.settle_steps("a")
     msb, lsb = steps["msb"], steps["lsb"]
-    assert msb[0] == (("vin", 0.0), 16)
+    assert msb[0] == (("vin", model.SETTLE_PATHS["a"][0]), 16)
     assert msb[1] == (("tap", 16), 24)
-    assert msb[4] == (("tap", 18), 19)
-    # after bit 5 the msb plate keeps its last step, 19 to 18
-    assert all(step == (("tap", 19), 18) for step in msb[5:])
+    assert msb[4] == (("tap", 22), 21)
+    # after bit 5 the msb plate keeps its last step, 21 back to 20
+    assert all(step == (("tap", 21), 20) for step in msb[5:])
     assert all(step == (None, 0) for step in lsb[:5])
     assert lsb[5] == (("tap", 0), 16)
     assert lsb[9] == (("tap", 22), 21)
+
+
+@pytest.mark.parametrize("name", sorted(model.SETTLE_PATHS))
+def test_settle_paths_are_conversions_of_their_inputs(name):
+    # each trial is kept exactly when the ideal converter would keep it
+    vin, codes = model.SETTLE_PATHS[name]
+    code = round(vin / LSB - 0.5)
+    word = 0
+    for n, (msb, lsb) in enumerate(codes):
+        bit = 1 << (9 - n)
+        assert 32 * msb + lsb == word | bit
+        if code & bit:
+            word |= bit
+
+
+@pytest.mark.parametrize("vdd", [1.7, 1.8, 1.9])
+def test_settle_paths_keep_vx_between_the_rails(vdd):
+    for vin, codes in model.SETTLE_PATHS.values():
+        for msb, lsb in codes:
+            vx = 0.9 + 32 / 33 * (msb * 1.5 / 32 - vin) + 1 / 33 * lsb * 1.5 / 32
+            assert 0 < vx < vdd
+
+
+def test_settle_paths_pass_the_slow_taps_both_ways():
+    rising, falling = set(), set()
+    for name in model.SETTLE_PATHS:
+        for start, now in model.settle_steps(name)["msb"]:
+            if start[0] == "tap" and start[1] != now:
+                (rising if now > start[1] else falling).add(now)
+    assert {20, 21, 22} <= falling
+    assert {22, 23} <= rising
+
+
+def test_path_lines_drive_the_path_from_its_input():
+    source, path = model.path_lines("b")
+    assert source.split()[:3] == ["vin_b", "in_b", "0"]
+    assert float(source.split()[3]) == pytest.approx(727.5 * LSB)
+    assert path.split()[1:12] == [f"b{bit}" for bit in range(9, -1, -1)] + ["in_b"]
+    assert path.split()[-3:] == ["pmb", "plb", "dac_path"]
 
 
 def test_code_sources_switch_after_each_decision():

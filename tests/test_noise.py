@@ -53,6 +53,15 @@ def test_window_passes_half_over_window_of_white_noise():
     assert long == pytest.approx(short / 2, rel=0.01)
 
 
+@pytest.mark.parametrize("band_end", [1, 2])
+def test_white_tail_beyond_a_band_ending_near_one_over_window(band_end):
+    # the closed-form tail carries about 10 % of the power past 1/T and 5 % past 2/T
+    window = 1e-6
+    frequency = np.logspace(0, math.log10(band_end / window), 121)
+    density = np.full_like(frequency, 10e-9)
+    assert noise.windowed_rms(frequency, density, window) == pytest.approx(10e-9 / math.sqrt(2 * window), rel=0.005)
+
+
 def test_single_pole_corner():
     frequency = np.logspace(3, 10, 141)
     gain = 4 / np.sqrt(1 + (frequency / 20e6) ** 2)

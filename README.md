@@ -4,7 +4,7 @@ imasar is a 10-bit, 250 kS/s successive-approximation ADC for a general-purpose 
 
     Vx = VCOM + (32/33)(VMSB - Vin) + (1/33)VLSB
 
-Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is a replica node vxr, so that most of the reset injection and kickback is common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
+Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The input is sampled through a bootstrapped switch, whose gate a capacitor holds at vin + vdd, and Vx and its replica vxr are reset through a matched pair of bootstrapped switches, so the held charge follows vin within about 2.5 ns at every input level and corner, nearly the same lag at every level. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is the replica node vxr, so that most of the reset injection and kickback is common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
 
 ```
  vrefh ──┬──────────────┐
@@ -16,8 +16,8 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
          │ msb          │ lsb
  vin ──> imasar_switches ──> pm, pl ──> imasar_cap_array ──> vx, vxr
  vcom ─>       ^                                              │
-               │ rst, smp, cnv                       imasar_preamp
-        imasar_clockgen <── clk                               │
+               │ rst, boost, smp, cnv                imasar_preamp
+        imasar_clockgen <── clk, sample, track               │
            │ clk_sar, lclk ─────────────────────────> imasar_latch
            v                                                  │ comp
         imasar_sar (rtl/imasar_sar.sv) <──────────────────────┘
@@ -27,22 +27,30 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit d37074c, 19 min 54 s and 112.3 CPU-minutes on 8 cores, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit de85e41, 30 min 12 s and 160.3 CPU-minutes on 8 cores, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | +1 | convert, schematic with extracted string and array |
+| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | -1 (one input) | convert, schematic with extracted string and array |
 | model code minus transistor code, eight inputs (1 LSB at tt) | 0 | | | | convert, model from block runs, nominal devices, no noise |
-| supply current, vdd and vrefh, logic included (500 uA at tt) | 187 uA | | | | convert, as above, with the gate netlist's run at tt |
+| supply current, vdd and vrefh, logic included (500 uA at tt) | 190 uA | | | | convert, as above, with the gate netlist's run at tt |
 | worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | 0.239 LSB | 0.236 LSB | 0.235 LSB | 0.243 LSB | boundary, extracted string and array |
 | comparator noise at vin (0.25 LSB rms at ss_hot) | | | 0.153 LSB | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
 | missing codes, five samples (0) | 0 | 0 | 0 | 0 | model |
-| DNL of largest magnitude, five samples (0.7 LSB) | +0.39 | -0.44 | -0.44 | -0.44 | model |
-| INL after a two-point fit, five samples (1.5 LSB) | +0.38 | +0.45 | +0.37 | +0.38 | model |
-| SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 59.8 dB | 42.5 dB | 59.2 dB | 59.8 dB | model |
+| DNL of largest magnitude, five samples (0.7 LSB) | -0.39 | -0.56 | -0.44 | +0.45 | model |
+| INL after a two-point fit, five samples (1.5 LSB) | +0.33 | +0.48 | +0.34 | +0.35 | model |
+| SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 60.4 dB | 60.9 dB | 60.4 dB | 59.8 dB | model |
 | failures of the SAR testbench around the model (0) | 0 | | | | logic, RTL and model in Icarus |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
-| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.81 ns, 0.29 ns | | | | flow, the kit's stock OpenROAD flow |
+| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.76 ns, 0.29 ns | | | | flow, the kit's stock OpenROAD flow |
+
+The project's own rows on the sampling network, from the bench lag (schematic switches and preamp, extracted array, ramps of 0.59 V/us through 1 kOhm at five levels from 0.1 to 1.4 V):
+
+| Own row (own limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lag of the held charge behind vin, worst level (5 ns) | 1.71 ns | 2.09 ns | 2.45 ns | 1.36 ns |
+| largest lag less the smallest (1.5 ns) | 0.026 ns | 0.035 ns | 0.044 ns | 0.015 ns |
+| static error of the sampled value (0.1 LSB) | 0.0005 LSB | 0.0003 LSB | 0.0021 LSB | 0.0013 LSB |
 
 The drawn cells carry rows of their own, which the project sets:
 
@@ -51,7 +59,7 @@ The drawn cells carry rows of their own, which the project sets:
 | imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
 | imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-Every input reads one code high at ff_hot, because the reset injection leaves an input offset of about 0.56 LSB there with nominal devices, and the inputs sit at code centres. The stretch SNDR is missed at ss_cold, because the input switch lags vin by up to 41 ns near 0.98 V there (see the datasheet's input bandwidth). Four planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL) and data loaded while the code holds the bit-0 trial (logic failures). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench, drawn by `scripts/plot_convert.py`. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
+At ff_hot 0.0754395 V reads 50 for 51, because the converter reads 0.68 LSB low there with nominal devices (the model's offset error, from `signoff sim signoff/imasar.toml model --corner ff_hot --samples 0`), of which 0.36 LSB is the reset injection that vxr does not cancel (run reset_injection with the core's loads: 0.35 LSB at tt and 0.21 LSB at ss_cold), and the inputs sit at code centres. Five planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL), data loaded while the code holds the bit-0 trial (logic failures) and the boost capacitor's bottom plate pulled down on the wrong phase (all three rows of the sampling network). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 993662f, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
 
 ![One conversion at tt](doc/convert_tt.png)
 
@@ -69,12 +77,14 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 | `make runs` | the design runs outside CI (comparator operating point, latch resolution, plate settling, clock generator timing) |
 | `make crossings` | each block's shortest bench at the crossings that the ranges allow, and convert at the ends of the range |
 | `make edges` | the conversion at ss_cold that once lost clk_sar edges, and its first 2.5 us against a 0.2 ns maximum step, edge by edge |
+| `make bootstrap` | the bootstrapped switches' runs: conversions with empty boost capacitors, after 1 ms of idle and back to back, terminal voltages and gate droop, and the reset injection |
+| `make packages` | checks that `python3` and `$(PYTHON)` import every package of `requirements.txt`, and installs them with pip when one is missing; every target that simulates runs it first |
 
 The test command of this project is `make test`; `.ci/run` installs what it needs and runs it, then prints `signoff/pending`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with numpy, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` and `scripts/plot_model.py` use matplotlib.
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with the packages of `requirements.txt` (numpy, pytest and the klayout module), and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` and `scripts/plot_model.py` use matplotlib.
 
 ## Ports
 
@@ -82,7 +92,7 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, ground |
 | vrefh, vrefl | input | 1.5 V and 0 V reference; the strings draw about 130 uA |
-| vcom | input | 0.9 V for the reset of vx and vxr, no DC current |
+| vcom | input | 0.9 V for the reset of vx and vxr; it carries no DC current, only the charge that lifts the reset switches' bootstrap at each sampling |
 | vin | input | 0 to 1.5 V |
 | clk | input | 4 MHz, 50% duty |
 | rst_n | input | asynchronous reset, active low |
