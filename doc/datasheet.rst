@@ -124,7 +124,7 @@ Reset, and start held low, put the converter in its idle state with done low: Vx
 Performance
 -----------
 
-Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit de85e41.
+Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit 5f2c7f3.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ The bootstrapped switches keep the lag nearly independent of the input level, so
 .. image:: model_linearity_tt.png
    :alt: DNL and INL of the model at tt, sample 3
 
-DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 993662f, drawn by ``scripts/plot_model.py``).
+DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 5f2c7f3, drawn by ``scripts/plot_model.py``).
 
 .. image:: model_spectrum_tt.png
    :alt: Spectrum of the model at tt, sample 3

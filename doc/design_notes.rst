@@ -34,7 +34,7 @@ Code flipped by the solver at 0.7492676 V
    Run convert_reltol on the schematic string and array gave code 511 at reltol 1e-4 and 512 at 1e-5, with bit-0 margins of +1.284 mV and -1.237 mV. The MSB decision at that input has only 0.004 mV and 0.045 mV left at its strobe, because the reset offset (0.50 LSB at tt) puts the code centre near a transition, so the latch decided differently and every later decision followed. On the extracted cells, which the sign-off simulates, both settings give the same codes and the margins agree within 0.031 mV at 0.7492676 V, 0.0754395 V and 0.2819824 V. The cause is the reset offset, listed as ``reset_offset``.
 
 Comparator offset read from too few samples
-   The first release's model bench gave comparator offsets of 0.06 to 1.56 LSB at tt over its five samples, about 0.6 LSB rms, and the datasheet quoted 0.6 to 0.8 LSB rms. With the bootstrapped switches the same five seeds give -2.31 to +3.06 LSB at tt and -2.81 to +3.06 LSB over the four corners (clean-clone CI run of commit 73036c4). The model's offset deck, rerun outside signoff with Vx, vxr and the preamp's outputs saved, splits each tt sample, in LSB of input and positive where the codes read low, into the reset injection that vxr does not cancel (+0.11 to +0.62 LSB, against -0.38 to -0.34 LSB on the first release), the preamp (-1.78 to +2.76 LSB, against +0.01 to +1.29 LSB) and the latch behind the preamp's gain (-1.39 to +0.54 LSB). The preamp is the same cell in both. Run preamp_offset, the preamp alone with its inputs at vcom, gives 2.05 mV rms at its input over 30 samples at tt (-2.77 to +5.03 mV), 1.6 LSB of input, so the first release's five samples read low and five samples are too few for this figure. The offset is untrimmed and no row of the specification judges its spread. No change to the preamp has been tried, and no split of its offset between its 16 um x 0.5 um pair and its 4.4 um x 1 um bleed sources has been run. Halving the share of either takes four times its area and its capacitance, which slows the preamp. The model's ramp runs from each sample's own first and last transitions, so its counts hold at any offset.
+   The first release's model bench gave comparator offsets of 0.06 to 1.56 LSB at tt over its five samples, about 0.6 LSB rms, and the datasheet quoted 0.6 to 0.8 LSB rms. With the bootstrapped switches the same five seeds give -2.31 to +3.06 LSB at tt and -2.81 to +3.06 LSB over the four corners (clean-clone CI run of commit 5f2c7f3). The model's offset deck, rerun outside signoff with Vx, vxr and the preamp's outputs saved, splits each tt sample, in LSB of input and positive where the codes read low, into the reset injection that vxr does not cancel (+0.11 to +0.62 LSB, against -0.38 to -0.34 LSB on the first release), the preamp (-1.78 to +2.76 LSB, against +0.01 to +1.29 LSB) and the latch behind the preamp's gain (-1.39 to +0.54 LSB). The preamp is the same cell in both. Run preamp_offset, the preamp alone with its inputs at vcom, gives 2.05 mV rms at its input over 30 samples at tt (-2.77 to +5.03 mV), 1.6 LSB of input, so the first release's five samples read low and five samples are too few for this figure. The offset is untrimmed and no row of the specification judges its spread. No change to the preamp has been tried, and no split of its offset between its 16 um x 0.5 um pair and its 4.4 um x 1 um bleed sources has been run. Halving the share of either takes four times its area and its capacitance, which slows the preamp. The model's ramp runs from each sample's own first and last transitions, so its counts hold at any offset.
 
 Set-reset latch metastable after .op
    A failed operating point left the NAND set-reset latch between its states, drawing about 90 uA at ff_hot. The comparator benches set its nodes with ``.nodeset`` or ``.ic``.
@@ -73,7 +73,7 @@ Power-gating cell in the netlist
    abc first mapped a gate onto ``sky130_fd_sc_hd__lpflow_isobufsrc_1``, an isolation cell for power gating. ``dfflibmap`` and ``abc`` now exclude the ``lpflow_*`` and ``probe*`` cells.
 
 Offset from the reset injection
-   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It was within the code rows, but it used the whole 0.5 LSB offset budget at tt, and with the drawn array and the co-simulated logic every one of the eight inputs read one code high at ff_hot (clean-clone CI run of commit d37074c). The bootstrapped reset switches (see Sampling), 1.5 um each on one shared driver, changed its size and its sign. Run reset_injection with the core's 5 fF loads now gives Vx 0.44 mV above vxr at tt, 0.27 mV at ss_cold and 0.45 mV at ff_hot, through the 1 kOhm source, so that the codes read 0.35, 0.21 and 0.36 LSB low, where the first release's injection made them read high. The eight inputs convert exactly at tt, ss_cold and ss_hot, and at ff_hot 0.0754395 V reads 50 for 51 and the other seven are exact (clean-clone CI run of commit de85e41). With nominal devices the model's offset error, which adds the preamp's and the latch's systematic offsets and the strings' ends, is +0.54 LSB at tt, +0.40 LSB at ss_cold, +0.27 LSB at ss_hot and +0.68 LSB at ff_hot (the codes read low; ``signoff sim signoff/imasar.toml model --samples 0``), so at tt it is a little over the 0.5 LSB that the plan allots. The code rows hold. No fix has been tried.
+   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It was within the code rows, but it used the whole 0.5 LSB offset budget at tt, and with the drawn array and the co-simulated logic every one of the eight inputs read one code high at ff_hot (clean-clone CI run of commit d37074c). The bootstrapped reset switches (see Sampling), 1.5 um each on one shared driver, changed its size and its sign. Run reset_injection with the core's 5 fF loads now gives Vx 0.44 mV above vxr at tt, 0.27 mV at ss_cold and 0.45 mV at ff_hot, through the 1 kOhm source, so that the codes read 0.35, 0.21 and 0.36 LSB low, where the first release's injection made them read high. The eight inputs convert exactly at tt, ss_cold and ss_hot, and at ff_hot 0.0754395 V reads 50 for 51 and the other seven are exact (clean-clone CI run of commit 5f2c7f3). With nominal devices the model's offset error, which adds the preamp's and the latch's systematic offsets and the strings' ends, is +0.54 LSB at tt, +0.40 LSB at ss_cold, +0.27 LSB at ss_hot and +0.68 LSB at ff_hot (the codes read low; ``signoff sim signoff/imasar.toml model --samples 0``), so at tt it is a little over the 0.5 LSB that the plan allots. The code rows hold. No fix has been tried.
 
 Layout
 ------
@@ -115,7 +115,7 @@ Floating plates pulled off vcom in the weights run
    ``benches/model_dac.sp`` held the floating Vx and vxr at vcom through 1 TOhm, and the switches' leakage (about 5.8 pA at 85 C) pulled both to 0.074 to 0.079 V at ss_hot and 0.063 to 0.068 V at ff_hot. The preamp's pair was then off and its input capacitance missing, so weight_msb read 0.888 at ss_hot and 0.864 at ff_hot, 2.8 % and 4.3 % high, and the model's input-referred noise read 3 to 4 % low. The holds are now 0.3 GOhm and noiseless, which leaves Vx at 0.8983 V at ss_hot and moves weight_msb by 3e-5 against an ideal hold. The run prints dac_vx_op_v and dac_vxr_op_v and fails when either is more than 10 mV from vcom (run model, five samples at ss_hot and ff_hot: weight_msb 0.864 to 0.865 and 0.827 to 0.829).
 
 Fresh clone without the Python packages
-   On a fresh clone ``make`` stopped at "there is no file build/gds/imasar_string.gds", because the convert target did not build the drawn cells, and with numpy absent every post script failed after about 14 CPU-minutes of simulation, since only ``.ci/run`` installed the packages. ``make`` now builds the GDS before it converts, and every target that simulates first runs the target ``packages``, which imports each package of ``requirements.txt`` in ``$(PYTHON)`` and in the ``python3`` that signoff runs, installs the list with pip when one is missing, and stops when it cannot. ``.ci/run`` installs from the same list. Tried in a clone with an empty virtual environment as ``$(PYTHON)``: the check installed numpy, pytest and klayout and built both GDS files (8.8 s), and the whole ``make`` then converted the eight inputs to their ideal codes (4 min 53 s, 29.5 CPU-minutes). With numpy removed and pip cut off from its index, ``make`` stopped at the check with exit 2, before synthesis and before any simulation. That try was made on the tree before the bootstrapped switches. On commit de85e41 it was made again in a fresh clone with an empty HOME and an empty virtual environment first on PATH, so that both ``$(PYTHON)`` and the ``python3`` of signoff's post scripts lacked every package: the check installed them, and ``make`` synthesised the SAR, built both GDS files and converted the eight inputs to their ideal codes at tt (6 min 29 s, 40.5 CPU-minutes on 8 cores).
+   On a fresh clone ``make`` stopped at "there is no file build/gds/imasar_string.gds", because the convert target did not build the drawn cells, and with numpy absent every post script failed after about 14 CPU-minutes of simulation, since only ``.ci/run`` installed the packages. ``make`` now builds the GDS before it converts, and every target that simulates first runs the target ``packages``, which imports each package of ``requirements.txt`` in ``$(PYTHON)`` and in the ``python3`` that signoff runs, installs the list with pip when one is missing, and stops when it cannot. ``.ci/run`` installs from the same list. Tried in a clone with an empty virtual environment as ``$(PYTHON)``: the check installed numpy, pytest and klayout and built both GDS files (8.8 s), and the whole ``make`` then converted the eight inputs to their ideal codes (4 min 53 s, 29.5 CPU-minutes). With numpy removed and pip cut off from its index, ``make`` stopped at the check with exit 2, before synthesis and before any simulation. That try was made on the tree before the bootstrapped switches. On an earlier commit of the bootstrapped switches (de85e41, not kept in the history) it was made again in a fresh clone with an empty HOME and an empty virtual environment first on PATH, so that both ``$(PYTHON)`` and the ``python3`` of signoff's post scripts lacked every package: the check installed them, and ``make`` synthesised the SAR, built both GDS files and converted the eight inputs to their ideal codes at tt (6 min 29 s, 40.5 CPU-minutes on 8 cores).
 
 Icarus and the model
    A ``case`` on a ``string`` in Icarus 13 raised ``VVP ERROR: %cmp/u operand width mismatch`` on every call while the codes were still written, so the record testbench decodes its mode once into an enum, and ``benches/model_sim.py`` fails on any ``VVP ERROR`` line. Icarus does not support unpacked array parameters, so the model's tables are variables read from the parameter file. The ramp of 18,500 conversions took about 25 s with the input updated every 10 ns and 7 s with it updated once a clock, which the slope estimate at the sampling instant allows on a ramp.
@@ -151,7 +151,7 @@ Lag bench on the clock generator
    With the clock generator and the latch in the deck, run lag took 39 to 51 s for its ten samplings, and the model bench runs it once for every sample. Its 20 phase-delay cells ripple at every edge of sample and set no figure here, because the held charge is fixed where rst and boost fall together. The deck now drives rst, boost, smp and cnv through the clock generator's output cells (inv_4) from the bench, with rst and boost falling together and smp 3 ns and cnv 6 ns later, and loads the preamp with 10 fF in place of the latch. It takes 6 s at ff_hot and reads the same lag within 0.01 ns.
 
 Held charge read far from vcom
-   The lag bench first held msb at 0.75 V, so that in each hold Vx sat up to 0.56 V from vcom, and it took the array's weight from a line through the five levels' held values. The array's weight is not constant there: a 20 mV step of msb in each hold gives 0.853 with Vx at vcom and 0.853 to 0.888 with Vx 0.19 to 0.57 V away at tt, through the capacitance of the preamp's gates and the switches' junctions on Vx, which moves with Vx. A conversion decides with Vx near vcom, so that change costs it nothing, but the bench read its lag off the wrong weight: a spread of 0.095 ns at tt where the lag is flat within 0.026 ns. Worse, with the boost fault planted, the held charge at ss_cold followed vin so poorly that the fitted weight came to 0.45, and the bench stopped with "weight 0.4513 of the held charge out of range". signoff counts an error as no catch, so the clean-clone CI run of commit 73036c4 failed its faults check. The deck now puts msb at each sampling's own level, so that Vx holds near vcom as at a decision, and steps msb by 20 mV in each hold, so that each level has its own weight from the array alone, whatever the input switch does. A pair's difference gives the lag and its mean the static error of the sampled value, which is a row of its own, held_charge_error (0.1 LSB). On the design the static error is at most 0.0021 LSB (ss_hot). With the boost fault the three rows fail at every corner with figures: lag 15.7 to 117.9 ns and static error 163 to 212 LSB (``signoff sim`` in a copy with the fault's patch), and the faults check of the clean-clone CI runs of commits 993662f and de85e41 counts it caught.
+   The lag bench first held msb at 0.75 V, so that in each hold Vx sat up to 0.56 V from vcom, and it took the array's weight from a line through the five levels' held values. The array's weight is not constant there: a 20 mV step of msb in each hold gives 0.853 with Vx at vcom and 0.853 to 0.888 with Vx 0.19 to 0.57 V away at tt, through the capacitance of the preamp's gates and the switches' junctions on Vx, which moves with Vx. A conversion decides with Vx near vcom, so that change costs it nothing, but the bench read its lag off the wrong weight: a spread of 0.095 ns at tt where the lag is flat within 0.026 ns. Worse, with the boost fault planted, the held charge at ss_cold followed vin so poorly that the fitted weight came to 0.45, and the bench stopped with "weight 0.4513 of the held charge out of range". signoff counts an error as no catch, so the clean-clone CI run of an earlier commit of this design (73036c4, not kept in the history) failed its faults check. The deck now puts msb at each sampling's own level, so that Vx holds near vcom as at a decision, and steps msb by 20 mV in each hold, so that each level has its own weight from the array alone, whatever the input switch does. A pair's difference gives the lag and its mean the static error of the sampled value, which is a row of its own, held_charge_error (0.1 LSB). On the design the static error is at most 0.0021 LSB (ss_hot). With the boost fault the three rows fail at every corner with figures: lag 15.7 to 117.9 ns and static error 163 to 212 LSB (``signoff sim`` in a copy with the fault's patch), and the faults check of the clean-clone CI run of commit 5f2c7f3 counts it caught.
 
 Runs outside CI
 ---------------
@@ -319,4 +319,4 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
 
 The mean conversion over the four corners costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` of commit d37074c on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 19 min 54 s and 112.3 CPU-minutes (110.1 user, 2.2 system). It ran the drawn cells' DRC, LVS and extraction and their rows, the 32 conversions with the model's agreement runs at tt, the boundary samples, the 20 model runs, the logic testbenches, the OpenROAD flow and the four faults, whose reruns took 358 s of the run's wall time. On 2 cores that is about 60 minutes. The clean-clone run before the model, the logic bench around it and the flow (commit d7221db) took 9 min 7 s and 67.0 CPU-minutes.
 
-With the bootstrapped switches, the lag bench and the fifth fault, the clean-clone run of commit 73036c4 took 35 min 6 s and 137.6 CPU-minutes and failed its faults check (see the note on reading the held charge near vcom). Its spec check took 898 s and its faults 1181 s, most of it the tree fault's rerun of the model, whose 20 samples signoff runs one at a time at about 55 s each. Commit 993662f overlapped each sample's block runs in three threads at every sample: the faults took 838 s, but in the spec check, where signoff already runs eight runs at once, the threads crowded the cores, and it took 1089 s. The whole run took 32 min 35 s and 164.1 CPU-minutes. The model bench now overlaps a sample's block runs only when the machine has more than three cores to spare, as in a fault's rerun, and runs them one after another otherwise, as always on a 2-core machine. The clean-clone run of commit de85e41 took 30 min 12 s and 160.3 CPU-minutes (157.9 user, 2.4 system; spec check 1082 s, faults 700 s), with SIGNOFF PASS on every configuration and the same figures as commit 993662f. On 2 cores that is about 90 minutes, since the tree fault's rerun then runs its samples one at a time on one core. Why the spec check took 1082 s in both later runs against 898 s for commit 73036c4, and the whole run about 23 more CPU-minutes, is not known: the decks differ only in the lag bench's steps of msb, and a lag run costs 6.4 s as before. The run of 73036c4 was the machine's first after it started. No run has been made to separate the two.
+The bootstrapped switches, the lag bench and the fifth fault were first run on earlier commits that are not kept in the history (73036c4, 993662f and de85e41). The clean-clone run of 73036c4 took 35 min 6 s and 137.6 CPU-minutes and failed its faults check (see the note on reading the held charge near vcom). Its spec check took 898 s and its faults 1181 s, most of it the tree fault's rerun of the model, whose 20 samples signoff runs one at a time at about 55 s each. 993662f overlapped each sample's block runs in three threads at every sample: the faults took 838 s, but in the spec check, where signoff already runs eight runs at once, the threads crowded the cores, and it took 1089 s. The whole run took 32 min 35 s and 164.1 CPU-minutes. The model bench now overlaps a sample's block runs only when the machine has more than three cores to spare, as in a fault's rerun, and runs them one after another otherwise, as always on a 2-core machine. The clean-clone run of de85e41 took 30 min 12 s and 160.3 CPU-minutes (157.9 user, 2.4 system; spec check 1082 s, faults 700 s). The clean-clone run of commit 5f2c7f3, which holds the same design, took 29 min 3 s and 149.3 CPU-minutes (146.6 user, 2.7 system; spec check 1027 s, faults 684 s), with SIGNOFF PASS on every configuration and every figure as in the run of de85e41, on 8 cores that other simulations shared for most of its time. On 2 cores that is about 90 minutes, since the tree fault's rerun then runs its samples one at a time on one core. Why the spec check took over 1000 s in the later runs against 898 s for 73036c4 is not known: the decks differ only in the lag bench's steps of msb, and a lag run costs 6.4 s as before. No run has been made to separate the two.

@@ -197,5 +197,5 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - On a fresh clone ``make`` failed for want of the drawn cells' GDS, and without the Python packages every post script failed after about 14 CPU-minutes of simulation.
      - major
      - ``make`` builds the GDS first, and every target that simulates checks the packages of ``requirements.txt`` first, installing them with pip when missing, and fails before any simulation when it cannot.
-     - ``make`` in a fresh clone with an empty Python environment, on the tree before the bootstrapped switches and again on commit de85e41, recorded in the design notes.
+     - ``make`` in a fresh clone with an empty Python environment, on the tree before the bootstrapped switches and again on an earlier commit of the bootstrapped switches, recorded in the design notes.
      - done

@@ -27,7 +27,7 @@ Every unit of both strings is the same sub-resistor carrying the same voltage, s
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit de85e41, 30 min 12 s and 160.3 CPU-minutes on 8 cores, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit 5f2c7f3, 29 min 3 s and 149.3 CPU-minutes on 8 cores that other simulations shared, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The drawn cells carry rows of their own, which the project sets:
 | imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
 | imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-At ff_hot 0.0754395 V reads 50 for 51, because the converter reads 0.68 LSB low there with nominal devices (the model's offset error, from `signoff sim signoff/imasar.toml model --corner ff_hot --samples 0`), of which 0.36 LSB is the reset injection that vxr does not cancel (run reset_injection with the core's loads: 0.35 LSB at tt and 0.21 LSB at ss_cold), and the inputs sit at code centres. Five planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL), data loaded while the code holds the bit-0 trial (logic failures) and the boost capacitor's bottom plate pulled down on the wrong phase (all three rows of the sampling network). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 993662f, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
+At ff_hot 0.0754395 V reads 50 for 51, because the converter reads 0.68 LSB low there with nominal devices (the model's offset error, from `signoff sim signoff/imasar.toml model --corner ff_hot --samples 0`), of which 0.36 LSB is the reset injection that vxr does not cancel (run reset_injection with the core's loads: 0.35 LSB at tt and 0.21 LSB at ss_cold), and the inputs sit at code centres. Five planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL), data loaded while the code holds the bit-0 trial (logic failures) and the boost capacitor's bottom plate pulled down on the wrong phase (all three rows of the sampling network). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 5f2c7f3, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
 
 ![One conversion at tt](doc/convert_tt.png)
 
