@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 import pytest
+from printed import figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -95,14 +96,6 @@ def write(directory, table):
         for row in zip(*(table[name] for name in names)):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     return directory
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
 
 
 def run(directory):

@@ -10,17 +10,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import noise  # noqa: E402
+from printed import figures  # noqa: E402
 
 FLAT = os.path.join(ROOT, "tests", "cases", "noise_flat")
 GARBLED = os.path.join(ROOT, "tests", "cases", "noise_garbled.txt")
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
 
 
 def flat_copy(tmp_path):
