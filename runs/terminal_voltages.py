@@ -38,6 +38,8 @@ EXCEPTIONS = {"ctop"}
 
 def driver_devices(netlist):
     """Devices of imasar_bootstrap as (name, terminals), mosfets with four and capacitors with two."""
+    if not pathlib.Path(netlist).is_file():
+        raise DataError(f"{netlist}: no such file")
     text = pathlib.Path(netlist).read_text()
     match = re.search(r"^\.subckt imasar_bootstrap (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if not match:
@@ -106,8 +108,9 @@ def droop(table):
 
 def main(directory):
     table = wrdata.read(pathlib.Path(directory) / "stress.txt", single_scale=True, min_rows=100)
+    # the cells that this run simulated, which a fault's patch may have changed
     devices = [(f"{driver}.{name}", [node_name(driver, node) for node in nodes])
-               for driver in DRIVERS for name, nodes in driver_devices(ROOT / "spice/imasar_switches.spice")]
+               for driver in DRIVERS for name, nodes in driver_devices(pathlib.Path(directory) / "cells.spice")]
     devices += [(name, list(nodes)) for name, nodes in SWITCHES.items()]
     pairs = largest_pairs(table, devices)
     checked = [(name, value, pair) for name, value, pair in pairs if name.split(".")[-1] not in EXCEPTIONS]
