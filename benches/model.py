@@ -223,9 +223,8 @@ def settle_steps(name):
     return steps
 
 
-def settle(folder, header, netlist, vdd):
-    """Largest fraction of each plate's last step left at the decision of each bit, over the paths, and Vx's range."""
-    stimulus = [line for name in SETTLE_PATHS for line in (*path_lines(name), *code_sources(name, vdd))]
+def settle_nodes():
+    """Nodes that the settling run saves: both plates, Vx, and every tap that a plate steps from or to."""
     nodes = set()
     for name in SETTLE_PATHS:
         nodes |= {f"pm{name}", f"pl{name}", f"x{name}.vx"}
@@ -234,7 +233,13 @@ def settle(folder, header, netlist, vdd):
                 nodes.add(tap_node(name, plate, now))
                 if start and start[0] == "tap":
                     nodes.add(tap_node(name, plate, start[1]))
-    nodes = sorted(nodes)
+    return sorted(nodes)
+
+
+def settle(folder, header, netlist, vdd):
+    """The settling run through both paths' trial steps, and its figures (see settle_figures)."""
+    stimulus = [line for name in SETTLE_PATHS for line in (*path_lines(name), *code_sources(name, vdd))]
+    nodes = settle_nodes()
     columns = [f"v({node})" for node in nodes]
     stop = SETTLE_FIRST_DECISION_S + 9 * PERIOD_S + 20e-9
     stimulus += [
@@ -249,11 +254,21 @@ def settle(folder, header, netlist, vdd):
     ]
     run_deck("settle", folder, header, netlist, stimulus=stimulus)
     table = wrdata.read(Path(folder) / "model_settle.txt", columns, min_rows=10)
+    return settle_figures(table, vdd)
+
+
+def settle_figures(table, vdd):
+    """Largest fraction of each plate's last step left at the decision of each bit over the paths, the largest
+    residue of pm against its tap at each decision in volts, and Vx's range."""
+    missing = [node for node in settle_nodes() if f"v({node})" not in table]
+    if "scale" not in table or missing:
+        raise BlockError(f"the settling run's table lacks {', '.join(missing) or 'its scale'}")
 
     def at(node, when):
         return float(np.interp(when, table["scale"], table[f"v({node})"]))
 
     worst = {"msb": [0.0] * 10, "lsb": [0.0] * 10}
+    residue_msb = [0.0] * 10
     for name in SETTLE_PATHS:
         for plate, steps in settle_steps(name).items():
             for n, (start, now) in enumerate(steps):
@@ -262,9 +277,12 @@ def settle(folder, header, netlist, vdd):
                 decided = SETTLE_FIRST_DECISION_S + n * PERIOD_S
                 origin = start[1] if start[0] == "vin" else at(tap_node(name, plate, start[1]), decided)
                 target = at(tap_node(name, plate, now), decided)
-                fraction = (at(f"p{plate[0]}{name}", decided) - target) / (origin - target)
+                left = at(f"p{plate[0]}{name}", decided) - target
+                fraction = left / (origin - target)
                 if abs(fraction) > abs(worst[plate][9 - n]):
                     worst[plate][9 - n] = fraction
+                if plate == "msb" and abs(left) > abs(residue_msb[9 - n]):
+                    residue_msb[9 - n] = left
 
     # above vdd or below vss the reset switch's junctions conduct and the run is no conversion
     vx = np.concatenate([table[f"v(x{name}.vx)"] for name in SETTLE_PATHS])
@@ -272,7 +290,7 @@ def settle(folder, header, netlist, vdd):
     if vx_range[0] < 0 or vx_range[1] > vdd:
         raise BlockError(f"Vx runs from {vx_range[0]:.3f} V to {vx_range[1]:.3f} V in the settling run, "
                          f"outside 0 V and vdd {vdd:.2f} V")
-    return worst["msb"], worst["lsb"], vx_range
+    return worst["msb"], worst["lsb"], vx_range, residue_msb
 
 
 # sampling delay, the held-charge lag against vin
@@ -313,7 +331,7 @@ def block_runs(folder, header, netlist, run, with_noise=True):
         delaying = pool.submit(delay, folder, header, netlist)
         offsetting = pool.submit(offset, folder, header, netlist, run["vdd"], run["vrefh"], taps["weight_msb"])
         noises = pool.submit(noise_sources, folder, header, netlist, run["vrefh"], run["temp"]) if with_noise else None
-        settle_msb, settle_lsb, vx_range = settling.result()
+        settle_msb, settle_lsb, vx_range, _ = settling.result()
         delay_vin, delay_s = delaying.result()
         comparator_offset = offsetting.result()
         comparator, sampling = noises.result() if noises else (0, 0)
