@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS := 0.0754395,0.2819824,0.4680176,0.6569824,0.7492676,0.8913574,1.1242676,1.4245605
 
-.PHONY: all packages sar layout convert model flow test pytest logic signoff runs edges crossings bootstrap clean
+.PHONY: all packages sar layout convert model flow test pytest logic signoff runs edges crossings bootstrap cost clean
 
 all: convert
 
@@ -169,6 +169,18 @@ build/bootstrap/convert_pair.sp: benches/convert.sp
 	  -e '/^\.param vin=/a .param vin_next=0.0754395' \
 	  -e 's/^vvin vin_src 0 {vin}$$/vvin vin_src 0 pwl(0 {vin} 3.9u {vin} 3.901u {vin_next})/' \
 	  $(BOOT_CHECKS) -e 's/^tran 2n 4.22u$$/tran 2n 8.3u/' $< > $@
+
+# cost of one conversion at tt: ngspice's own account of time points, iterations and time
+COST_INPUT := 0.6569824
+cost: sar layout build/cost/convert_rusage.sp
+	$(SIGNOFF) sim runs/imasar_runs.toml convert_rusage --corner tt --at vin=$(COST_INPUT)
+	grep -E "^(Total (analysis|iterations)|Transient (time|iterations|timepoints)|Accepted|Rejected|Load time|Matrix (reordering|factor)|Circuit Equations)" \
+	  build/signoff/imasar_runs.sim.convert_rusage/spec/convert_rusage/tt_vin_$(COST_INPUT)/run.log
+
+build/cost/convert_rusage.sp: benches/convert.sp
+	mkdir -p build/cost
+	grep -q '^wrdata convert.dat ' $<
+	sed -e '1s/$$/, with the resource use of the run/' -e '1a * written by the makefile from $<' -e '/^wrdata convert.dat /a rusage all' $< > $@
 
 clean:
 	rm -rf build
