@@ -162,13 +162,13 @@ Ports
    Two static inputs join the converter. range selects the full scale: range = 0 is 0 to vrefh (1.5 V), and range = 1 is 0 to vdd, ratiometric to the supply, where a code is floor(1024 vin / vdd). pd, active high, powers the converter down. Both are asynchronous to clk and are expected to change only while start is low, but neither may leave the converter in a wrong state when they do not.
 
 String feeds
-   The top of each string is fed by a new leaf cell, imasar_feed, placed once for each string and identical in both places. It holds a pfet_01v8 from vrefh (range 0), a pfet_01v8 from vdd (range 1) and an nfet_01v8 footer between the string's bottom and vrefl. Each of the three is at most 2 Ohm at ss_cold, sized from one-device runs of Ron x W at ss_cold at its own Vgs (1.5 V from vrefh for the range-0 feed, vdd for the other two), with the off current per um recorded at ff_hot. The devices are split into fingers (nf) to keep their junctions small. The feed's drive is made of kit cells inside the cell: a break-before-make pair of NOR gates from range, each side enabled only after the other's gate has risen, so that vrefh and vdd never meet through two on feeds, and a buffer from pd to the footer's gate. In power-down only the footer opens. The chosen pfet feed stays on, so the string floats up to its top and no off pfet has vdd across it: the idle current of a string is the footer's off current alone (R23). The 0.5 Ohm of reference wiring to each string stays in the parent, so each end of a string sees 2.5 Ohm at most. At 65 uA (81 uA at 1.9 V in range 1) the footer lifts both strings' bottoms alike by about 0.1 LSB (the offset) and the feed lowers both tops alike (the gain), and a difference of 14 Ohm between the two cells would be needed to move an MSB step by 0.02 LSB.
+   The top of each string is fed by a new leaf cell, imasar_feed, placed once for each string and identical in both places. It holds a pfet_01v8 from vrefh (range 0), a pfet_01v8 from vdd (range 1) and an nfet_01v8 footer between the string's bottom and vrefl. Each of the three is at most 2 Ohm at ss_cold and ss_hot, sized from one-device runs of Ron x W at its own Vgs (1.5 V from vrefh for the range-0 feed, vdd for the other two), with the off current per um recorded at ff_hot (run feed_devices). Both pfets have their bodies on vdd, because the range-0 feed's drain is at vdd in range 1. The feeds are drawn at l = 0.18 um in fingers of 10 um: at 0.15 um the feed that is not chosen, with vdd - vrefh across it, leaks about 1 nA/um at ff_hot from vdd through the string's top into vrefh, several microamperes a string, and at 0.18 um 0.014 nA/um. That gives 3.6 mm for the range-0 feed, 2.7 mm for the range-1 feed and 0.8 mm for the footer. The feed's drive is made of kit cells inside the cell: a break-before-make pair of NAND gates from range, each side enabled only after the other's gate has passed two delay cells beyond its threshold, so that the feed switching off has stopped conducting before the other turns on, and an inverter from pd to the footer's gate. The charge that still passes from vdd to vrefh at a range change is measured and stated. In power-down only the footer opens. The chosen pfet feed stays on, so the string floats up to its top and no off pfet has the whole supply across it, and the idle current of a string is the footer's off current and the unchosen feed's leakage (R23). The 0.5 Ohm of reference wiring to each string stays in the parent, so each end of a string sees 2.5 Ohm at most. At 65 uA (81 uA at 1.9 V in range 1) the footer lifts both strings' bottoms alike by about 0.1 LSB (the offset) and the feed lowers both tops alike (the gain), and a difference of 14 Ohm between the two cells would be needed to move an MSB step by 0.02 LSB.
 
 Range 1
    With the strings across vdd an LSB is vdd/1024, 1.66 to 1.86 mV. The trial code 512 puts the MSB tap at vdd/2, so Vx spans vcom + 0.85 (vdd/2 - vin) for vin from 0 to vdd, 0.18 to 1.62 V at 1.7 V and 0.09 to 1.71 V at 1.9 V, inside the rails with the reset PMOS's leakage margin. The input switch sees vin up to vdd, so its boosted gate reaches 2 vdd and the terminal-voltage run covers vin = vdd at ff_hot and ss_cold. The voltage coefficient still cancels, because both strings carry the same voltage in either range. The comparator's input-referred noise in volts is that of range 0, and is a smaller fraction of the larger LSB.
 
 Power-down
-   pd forces the SAR into its idle state asynchronously, as rst_n does, except that data keeps the last result. A conversion interrupted by pd is abandoned and gives no done. pd also opens both footers, turns off the preamp's bias branch and tail (a pfet in series with the bias resistor, and an nfet that grounds nbias, so that the tail and the bleed mirror carry nothing), and stops lclk and clk_sar with the kit's clock-gate cell sky130_fd_sc_hd__dlclkp_1 at the clock generator's input, so that the delay cells, the latch and the logic stop while clk runs. The gate's latch is transparent while clk is low, so a change of pd reaches it only between clock pulses, and a change within its setup time of a rising edge can at worst shorten one pulse. The SAR's release from pd therefore passes through a two-flip-flop synchroniser on clk_sar inside imasar_sar, which pd sets asynchronously, so that the conversion logic leaves its idle state two clk_sar edges after the gated clock starts and never on a shortened pulse. In the idle state rst holds Vx and vxr at vcom, the input switch is open while its bootstrap capacitor charges, and cnv holds the MSB tap of code 512 on pm, which in power-down is the top of the floating string.
+   pd forces the SAR into its idle state asynchronously, as rst_n does, except that data keeps the last result. A conversion interrupted by pd is abandoned and gives no done. pd also opens both footers, turns off the preamp's bias branch and tail (a pfet in series with the bias resistor, and an nfet that grounds nbias, so that the tail and the bleed mirror carry nothing), and stops lclk and clk_sar with the kit's clock-gate cell sky130_fd_sc_hd__dlclkp_1 at the clock generator's input, so that the delay cells, the latch and the logic stop while clk runs. The gate's latch is transparent while clk is low, so a change of pd reaches it only between clock pulses, and a change within its setup time of a rising edge can at worst shorten one pulse. The SAR's release from pd therefore passes through a two-flip-flop synchroniser on clk_sar inside imasar_sar, which pd sets asynchronously and rst_n clears asynchronously, pd taking precedence, so that the conversion logic leaves its idle state two clk_sar edges after the gated clock starts and never on a shortened pulse, while the first conversion after reset keeps its timing and no flip-flop is unknown after reset. pd rising within a flip-flop's setup time of an edge 0 can cut done short and leave data mixed, so data is valid only after a done that lasted a whole clock. In the idle state rst holds Vx and vxr at vcom, the input switch is open while its bootstrap capacitor charges, and cnv holds the MSB tap of code 512 on pm, which in power-down is the top of the floating string.
 
 Range changes
    range drives the feeds directly. The SAR registers range on every clk_sar edge, and a conversion during which range changes is abandoned without done and starts again from sampling, so a result never mixes the two ranges. In power-down the feeds follow range while the clocks are stopped, and the first conversion after pd falls uses the range then applied.
@@ -177,7 +177,7 @@ Wake-up
    When pd falls with start high, the footers close within a few nanoseconds, the strings settle in tens of nanoseconds (23 kOhm against the trees' junctions), the preamp's bias settles within about 100 ns, and the bootstrap capacitors are already full, because they charge in the idle state. The synchroniser's two edges and the four sampling steps give about 1.5 us before the sampling instant, so the first conversion after pd is correct.
 
 Idle current
-   Taken from a transient with clk running, of vdd and vrefh: the two footers off with about vdd or vrefh across them (about 0.35 uA each at ff_hot at 0.6 mm), the clock gate's input stage toggling (about 0.1 uA), and the leakage of every cell and device. The budget is 1 uA at tt and 5 uA at ff_hot in both ranges.
+   Taken from a transient with clk running, with the SAR as its gate netlist on transistors so that its leakage counts. The current of vdd and the current of vrefh are each taken as a magnitude and added, because the unchosen feed's leakage leaves vdd and enters vrefh, and a plain sum of the two would cancel it. The parts: the two footers off with about vdd or vrefh across them (about 10 nA each at ff_hot at 0.8 mm), the unchosen feeds (about 50 nA each), the clock gate's input stage toggling (about 0.1 uA), and the leakage of every cell and device, about 1.1 uA at ff_hot from the kit's Liberty, 0.7 uA of it in the SAR. The budget is 1 uA at tt and 5 uA at ff_hot in both ranges.
 
 Logic
    imasar_sar gains the inputs range and pd. Its state flip-flops are cleared by rst_n or by the pd synchroniser, its data register by rst_n alone. The synchroniser is set asynchronously by pd and released on two clk_sar edges. The SAR still goes through the kit's stock flow in one clock domain. The testbench around the model gains pd raised at clock 10 of a conversion and released, start falling while pd is high, a range change in mid-conversion, and conversions back to back in both ranges. The reset test still fails on any unknown output.
@@ -189,7 +189,7 @@ Rows
    All are the project's own, in ``signoff/imasar.toml``. Code error in range 1 from the convert bench with range = 1: the 5 %, major-carry (511.5/1024) and 95 % inputs at tt within 1.5 LSB, the 5 % and 95 % inputs at ss_cold, ss_hot and ff_hot within 2 LSB, 9 conversions in all; supply current in range 1 from the tt runs within 500 uA; comparator noise in range 1 at ss_hot within 0.25 LSB of that range, from the noise bench's own run; idle current of vdd and vrefh from a transient with clk running at tt (1 uA) and ff_hot (5 uA) in both ranges, four short transients of the core; the first conversion after pd falls within 1 LSB at ss_cold and ff_hot, two conversions. Vx's range in range 1 is printed at every corner. Outside CI the idle current at ff, 1.7 V, 85 C is recorded once.
 
 Cost
-   A conversion with the feeds, the clock gate and the preamp's pd devices must cost no more than one without them (93 CPU-seconds at tt with eight side by side). The range-1 rows add 9 conversions (about 14 CPU-minutes), the idle rows four transients of about 1 us after the clocks stop, and the wake rows two conversions: about 22 CPU-minutes, about 11 minutes on two cores. The tree fault moves from the model's DNL (20 model samples, 923 s in series) to a row of its own on the settling of pm after an MSB step, read at the strobe at every corner within 0.25 LSB, which runs the model's settling deck alone with nominal devices (about 20 s a corner).
+   A conversion with the feeds, the clock gate and the preamp's pd devices must cost no more than one without them (93 CPU-seconds at tt with eight side by side), and the new rows land only after a side-by-side ``rusage all`` of the same input shows it (``make cost``). A rise is traced through the time points, the rejected points, the iterations a point and the node that limits the step, and fixed where it arises. The range-1 rows add 9 conversions (about 14 CPU-minutes), the idle rows four transients of about 1 us after the clocks stop, and the wake rows two conversions: about 22 CPU-minutes, about 11 minutes on two cores. The tree fault moves from the model's DNL (20 model samples, 923 s in series) to a row of its own on the settling of pm after an MSB step, read at the strobe at every corner within 0.25 LSB, which runs the model's settling deck alone with nominal devices (about 20 s a corner).
 
 Runs outside CI
 ---------------

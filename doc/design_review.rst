@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,48 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The stack's middle node is held at vdd while sampling, NMOS devices on boosted nodes sit in isolated p-wells, and only the boosted well's junction to the substrate may exceed 1.95 V.
      - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. The range-1 input vin = vdd comes with the modes.
      - done, vdd input open
+   * - R30
+     - The feed that is not chosen has vdd - vrefh across it in both ranges, and at l = 0.15 um it leaks about 1.2 nA/um at ff_hot from vdd through the string's top into vrefh: 3.4 to 7.2 uA for two strings with the kit cells' leakage, against 5 uA. A row that took the idle current as the sum of the vdd and vrefh currents would cancel that leakage and pass.
+     - major
+     - Feeds at l = 0.18 um in 10 um fingers (0.014 nA/um at ff_hot, run feed_devices), widths for 2 Ohm at that length, bodies on vdd, and the idle current as the magnitude of the vdd current plus that of the vrefh current, with the SAR as its gate netlist on transistors.
+     - The idle rows at tt and ff_hot in both ranges, and run feed_devices.
+     - open (modes)
+   * - R31
+     - At ff_hot with vin = vdd the input switch's vin-to-body pair reaches 2.003 V as smp rises, because the bootstrap releases its bottom plate before the switch's gate has risen.
+     - major
+     - As R46 of the plan's fourth review: the bottom plate held until the switch conducts.
+     - bootstrap_stress at ff_hot and ss_cold with vin = vdd.
+     - open (modes)
+   * - R32
+     - A synchroniser that only pd sets is unknown after reset with pd low, so the gate-level SAR shows sample unknown for the first clock after rst_n rises, while the RTL, whose if on an unknown condition takes the else branch, shows none.
+     - major
+     - rst_n clears the synchroniser asynchronously and pd sets it, pd taking precedence.
+     - The reset test of the RTL and of the gate netlist in Icarus with pd low, and the logic cases with pd.
+     - open (modes)
+   * - R33
+     - A break-before-make that enables each feed when the other's gate passes an inverter's threshold lets the feed that is switching off still conduct: up to 7.65 mA and 0.95 pC a string from vdd into vrefh at ff_hot.
+     - minor
+     - Each side is enabled only after the other's gate has passed two delay cells beyond the threshold, and the charge that still passes is measured and stated.
+     - A run of the feed cell through range changes at ff_hot and tt, recorded in the design notes.
+     - open (modes)
+   * - R34
+     - pd rising just after edge 0 cuts done to the time between the edge and pd, and pd rising within the data register's setup time can leave it holding a mixture of two results with no done.
+     - minor
+     - data is valid only after a done that lasted a whole clock, as the datasheet states.
+     - The datasheet's timing section, and the logic case with pd raised at clock 10.
+     - open (modes)
+   * - R35
+     - A buffer from pd to the footer's gate turns the footer on in power-down and off in operation.
+     - minor
+     - An inverter from pd to the footer's gate.
+     - The idle rows and every conversion, with the modes.
+     - open (modes)
+   * - R36
+     - A conversion with the modes' devices was once measured at 1.4 times the cost without them, with the cause unknown, and the plan's rows have no margin for it: about 155 CPU-minutes of rows, about 85 minutes on two cores.
+     - minor (risk)
+     - The rows land only after a side-by-side ``rusage all`` of one input shows no rise, and a rise is traced to its cause first.
+     - ``make cost`` on the design before and after the modes, recorded in the design notes.
+     - open (modes)
    * - R25
      - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
      - major

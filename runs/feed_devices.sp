@@ -1,27 +1,27 @@
 feed devices: on-resistance times width at 10 mv, and off current per um
 .options num_threads=1
-.param width=100 fingers=10 drop=0.01
 * the control block below repeats width and drop as numbers
+.param width=100 fingers=10 drop=0.01 length=0.18
 
 vvdd vdd 0 {vdd}
 vvrefh vrefh 0 {vrefh}
 vlow low 0 0
 
-* on, each from its own supply, drain held 10 mv away
+* on, each drain held 10 mv from its supply; both pfet bodies on vdd, as in the cell
 vp0d p0d 0 {vrefh - drop}
-xp0 p0d low vrefh vrefh sky130_fd_pr__pfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xp0 p0d low vrefh vdd sky130_fd_pr__pfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 vp1d p1d 0 {vdd - drop}
-xp1 p1d low vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xp1 p1d low vdd vdd sky130_fd_pr__pfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 vnd nd 0 {drop}
-xn nd vdd low low sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xn nd vdd low low sky130_fd_pr__nfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 
-* off, with the whole supply or reference across them
+* off: the feed not chosen has vdd - vrefh across it, the footer in power-down the whole supply
 vp0off p0off 0 {vdd}
-xp0off p0off vdd vrefh p0off sky130_fd_pr__pfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xp0off p0off vdd vrefh vdd sky130_fd_pr__pfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 vp1off p1off 0 {vrefh}
-xp1off p1off vdd vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xp1off p1off vdd vdd vdd sky130_fd_pr__pfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 vnoff noff 0 {vdd}
-xnoff noff low low low sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers} ad={0.29*width} as={0.29*width} pd={2*width + 2*fingers*0.29} ps={2*width + 2*fingers*0.29}
+xnoff noff low low low sky130_fd_pr__nfet_01v8 w={width} l={length} nf={fingers} ad={0.145*width} as={0.145*width} pd={width + fingers*0.29} ps={width + fingers*0.29}
 
 .control
 op
