@@ -169,6 +169,36 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The stack's middle node is held at vdd while sampling, NMOS devices on boosted nodes sit in isolated p-wells, and only the boosted well's junction to the substrate may exceed 1.95 V.
      - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. The range-1 input vin = vdd comes with the modes.
      - done, vdd input open
+   * - R25
+     - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
+     - major
+     - Vx and vxr held through 0.3 GOhm, noiseless, and the run fails when either sits more than 10 mV from vcom.
+     - The model bench prints dac_vx_op_v and dac_vxr_op_v at every corner and sample. ``tests/test_model.py``: an operating point 11 mV off fails, 9 mV passes, and the first release's ss_hot point fails.
+     - done
+   * - R26
+     - Run reset_injection loaded Vx and vxr with 20 fF where the core has 5 fF, and the offset at ff_hot was quoted three ways.
+     - minor
+     - The run has the core's loads, one figure is quoted with its run, and the model's offset run falls at each corner's own rst timing.
+     - Run reset_injection with the core's 5 fF loads (``make bootstrap``): Vx keeps 0.44 mV more than vxr at tt, so the codes read 0.35 LSB low, 0.27 mV at ss_cold (0.21 LSB) and 0.45 mV at ff_hot (0.36 LSB), through the 1 kOhm source. The README and the datasheet quote these. The model's offset run sees one clk edge through the clock generator, so rst falls at the corner's own delay.
+     - done
+   * - R27
+     - The model's settling run put Vx near 1.87 V at ss_cold and missed taps 22 and 21 next to the dead zone.
+     - minor (risk)
+     - Two conversion paths keep Vx within the rails and pass the dead-zone taps from above and below.
+     - The model bench prints settle_vx_min_v and settle_vx_max_v (0.62 and 1.04 V at ss_cold) and fails outside the rails. The worst MSB residue moved to bit 4 (0.15 to 0.23 LSB), and DNL stays within 0.56 LSB.
+     - done
+   * - R28
+     - The convert bench reads only the first done after reset, so back-to-back conversions never ran on transistors.
+     - minor (risk)
+     - Two conversions back to back, the second far from the first.
+     - Run convert_pair (``make bootstrap``) at ss_cold: 1.4245605 V then 0.0754395 V, stepped at 3.9 us, convert to 972 and 51 with done at the 16th and 32nd clk_sar edges. Vx stays between 0.29 and 1.49 V.
+     - done
+   * - R29
+     - On a fresh clone ``make`` failed for want of the drawn cells' GDS, and without the Python packages every post script failed after about 14 CPU-minutes of simulation.
+     - major
+     - ``make`` builds the GDS first, and every target that simulates checks the packages of ``requirements.txt`` first, installing them with pip when missing, and fails before any simulation when it cannot.
+     - ``make`` in a fresh clone with an empty Python environment, on the tree before the bootstrapped switches and again on an earlier commit of the bootstrapped switches, recorded in the design notes.
+     - done
    * - R30
      - The feed that is not chosen has vdd - vrefh across it in both ranges, and at l = 0.15 um it leaks about 1.2 nA/um at ff_hot from vdd through the string's top into vrefh: 3.4 to 7.2 uA for two strings with the kit cells' leakage, against 5 uA. A row that took the idle current as the sum of the vdd and vrefh currents would cancel that leakage and pass.
      - major
@@ -211,33 +241,3 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The rows land only after a side-by-side ``rusage all`` of one input shows no rise, and a rise is traced to its cause first.
      - ``make cost`` on the design before and after the modes, recorded in the design notes.
      - open (modes)
-   * - R25
-     - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
-     - major
-     - Vx and vxr held through 0.3 GOhm, noiseless, and the run fails when either sits more than 10 mV from vcom.
-     - The model bench prints dac_vx_op_v and dac_vxr_op_v at every corner and sample. ``tests/test_model.py``: an operating point 11 mV off fails, 9 mV passes, and the first release's ss_hot point fails.
-     - done
-   * - R26
-     - Run reset_injection loaded Vx and vxr with 20 fF where the core has 5 fF, and the offset at ff_hot was quoted three ways.
-     - minor
-     - The run has the core's loads, one figure is quoted with its run, and the model's offset run falls at each corner's own rst timing.
-     - Run reset_injection with the core's 5 fF loads (``make bootstrap``): Vx keeps 0.44 mV more than vxr at tt, so the codes read 0.35 LSB low, 0.27 mV at ss_cold (0.21 LSB) and 0.45 mV at ff_hot (0.36 LSB), through the 1 kOhm source. The README and the datasheet quote these. The model's offset run sees one clk edge through the clock generator, so rst falls at the corner's own delay.
-     - done
-   * - R27
-     - The model's settling run put Vx near 1.87 V at ss_cold and missed taps 22 and 21 next to the dead zone.
-     - minor (risk)
-     - Two conversion paths keep Vx within the rails and pass the dead-zone taps from above and below.
-     - The model bench prints settle_vx_min_v and settle_vx_max_v (0.62 and 1.04 V at ss_cold) and fails outside the rails. The worst MSB residue moved to bit 4 (0.15 to 0.23 LSB), and DNL stays within 0.56 LSB.
-     - done
-   * - R28
-     - The convert bench reads only the first done after reset, so back-to-back conversions never ran on transistors.
-     - minor (risk)
-     - Two conversions back to back, the second far from the first.
-     - Run convert_pair (``make bootstrap``) at ss_cold: 1.4245605 V then 0.0754395 V, stepped at 3.9 us, convert to 972 and 51 with done at the 16th and 32nd clk_sar edges. Vx stays between 0.29 and 1.49 V.
-     - done
-   * - R29
-     - On a fresh clone ``make`` failed for want of the drawn cells' GDS, and without the Python packages every post script failed after about 14 CPU-minutes of simulation.
-     - major
-     - ``make`` builds the GDS first, and every target that simulates checks the packages of ``requirements.txt`` first, installing them with pip when missing, and fails before any simulation when it cannot.
-     - ``make`` in a fresh clone with an empty Python environment, on the tree before the bootstrapped switches and again on an earlier commit of the bootstrapped switches, recorded in the design notes.
-     - done
