@@ -3,7 +3,7 @@ imasar one conversion, the sar logic co-simulated in icarus
 .options num_threads=1 klu method=gear
 * gear, because trapezoidal integration rings on the cells' nodes, which carry almost no
 * capacitance, and there let flip-flops miss clk_sar edges
-.param vin=0.7492676
+.param vin=0.7492676 range=0
 
 * bench sources and their impedances
 vvdd vdd 0 {vdd}
@@ -24,8 +24,12 @@ vrst rst_src 0 pwl(0 0 250n 0 251n {vdd})
 rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 {vdd} 1 {vdd})
 rstart start_src start 50
+vrange range_src 0 {range*vdd}
+rrange range_src range 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 
-xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 imasar_core
+xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range pd vdd 0 imasar_core
 
 * sar logic
 * build/cosim/imasar_sar.vvp is rtl/imasar_sar.sv in its power-on wrapper, compiled by make sar
@@ -34,9 +38,10 @@ xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n input_load=1f
 ainputs [clk_sar rst_n start comp] [clk_sar_d rst_n_d start_d comp_d] to_logic
 alogic [clk_sar_d rst_n_d start_d comp_d] [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_logic
-aoutputs [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [sample_drive track_drive code9_drive code8_drive code7_drive code6_drive code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive data9_drive data8_drive data7_drive data6_drive data5_drive data4_drive data3_drive data2_drive data1_drive data0_drive done_drive] from_logic
+aoutputs [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [sample_drive track_drive code9_drive code8_drive code7_drive code6_drive code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done] from_logic
 
-* every output leaves a _1 flip-flop in the gate netlist
+* the outputs that drive the core leave _1 flip-flops in the gate netlist. data and done go to the
+* bench alone, so their bridges drive its loads directly
 xbuf_sample sample_drive 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1
 xbuf_track track_drive 0 0 vdd vdd track sky130_fd_sc_hd__buf_1
 xbuf_code9 code9_drive 0 0 vdd vdd code9 sky130_fd_sc_hd__buf_1
@@ -49,17 +54,6 @@ xbuf_code3 code3_drive 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 xbuf_code2 code2_drive 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
 xbuf_code1 code1_drive 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xbuf_code0 code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xbuf_data9 data9_drive 0 0 vdd vdd data9 sky130_fd_sc_hd__buf_1
-xbuf_data8 data8_drive 0 0 vdd vdd data8 sky130_fd_sc_hd__buf_1
-xbuf_data7 data7_drive 0 0 vdd vdd data7 sky130_fd_sc_hd__buf_1
-xbuf_data6 data6_drive 0 0 vdd vdd data6 sky130_fd_sc_hd__buf_1
-xbuf_data5 data5_drive 0 0 vdd vdd data5 sky130_fd_sc_hd__buf_1
-xbuf_data4 data4_drive 0 0 vdd vdd data4 sky130_fd_sc_hd__buf_1
-xbuf_data3 data3_drive 0 0 vdd vdd data3 sky130_fd_sc_hd__buf_1
-xbuf_data2 data2_drive 0 0 vdd vdd data2 sky130_fd_sc_hd__buf_1
-xbuf_data1 data1_drive 0 0 vdd vdd data1 sky130_fd_sc_hd__buf_1
-xbuf_data0 data0_drive 0 0 vdd vdd data0 sky130_fd_sc_hd__buf_1
-xbuf_done done_drive 0 0 vdd vdd done sky130_fd_sc_hd__buf_1
 
 * estimated pin loads of the gate netlist, sums of the liberty input capacitances at tt
 * clk_sar: 28 flip-flop clocks, rst_n: 28 resets and sets, start: 9 gate inputs, comp: 7 gate inputs

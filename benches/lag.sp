@@ -61,7 +61,7 @@ cwpm pm 0 5f
 cwpl pl 0 5f
 cwvx vx 0 5f
 cwvxr vxr 0 5f
-xpre vxr vx pp pn vdd 0 imasar_preamp
+xpre vxr vx pp pn 0 vdd 0 imasar_preamp
 cpp pp 0 10f
 cpn pn 0 10f
 

@@ -4,18 +4,20 @@ imasar model block run: tap voltages of both strings and the plates' weights on 
 vvdd vdd 0 {vdd}
 vvcom com 0 {vcom}
 
-* bench references through 1 ohm, the parent's 0.5 ohm and 0.1 pf to each string
+* bench references through 1 ohm, the parent's 0.5 ohm and 0.1 pf to each string's feed, range 0
 vvrefh refh_src 0 {vrefh}
 rvrefh refh_src refh 1
 rvrefl vrefl 0 1
-rrhm refh rhm 0.5
-rrlm vrefl rlm 0.5
-rrhl refh rhl 0.5
-rrll vrefl rll 0.5
-crhm rhm 0 100f
-crlm rlm 0 100f
-crhl rhl 0 100f
-crll rll 0 100f
+rrhm refh fhm 0.5
+rrlm vrefl flm 0.5
+rrhl refh fhl 0.5
+rrll vrefl fll 0.5
+crhm fhm 0 100f
+crlm flm 0 100f
+crhl fhl 0 100f
+crll fll 0 100f
+xfm fhm flm rhm rlm 0 0 vdd 0 imasar_feed
+xfl fhl fll rhl rll 0 0 vdd 0 imasar_feed
 xmsb rlm m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 rhm 0 imasar_string
 xlsb rll l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 rhl 0 imasar_string
 
@@ -37,7 +39,7 @@ cwvx vx 0 5f
 cwvxr vxr 0 5f
 rvx vx com 3e8 noisy=0
 rvxr vxr com 3e8 noisy=0
-xpre vxr vx pp pn vdd 0 imasar_preamp
+xpre vxr vx pp pn 0 vdd 0 imasar_preamp
 cpp pp 0 10f
 cpn pn 0 10f
 

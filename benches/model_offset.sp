@@ -22,7 +22,7 @@ vtrack_on track_on 0 pwl(0 0 100n 0 101n {vdd})
 xsample clk_sar 0 0 vdd vdd sample sky130_fd_sc_hd__inv_1
 xtrack_b sample track_on 0 0 vdd vdd track_b sky130_fd_sc_hd__nand2_1
 xtrack track_b 0 0 vdd vdd track sky130_fd_sc_hd__inv_1
-xcg edge sample track edge_lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_clockgen
+xcg edge sample track edge_lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b 0 vdd 0 imasar_clockgen
 csar clk_sar 0 50f
 
 * msb tap: level n is decided at 0.5 us + n * 250 ns and changes 16 ns after that clk edge
@@ -43,7 +43,7 @@ cwpm pm 0 5f
 cwpl pl 0 5f
 cwvx vx 0 5f
 cwvxr vxr 0 5f
-xpre vxr vx pp pn vdd 0 imasar_preamp
+xpre vxr vx pp pn 0 vdd 0 imasar_preamp
 xlat pp pn lclk comp vdd 0 imasar_latch
 
 .control

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 * vx and vxr have no source resistance, because the kT/C noise of the array is counted apart
 vxr vxr 0 dc {vcom} ac 1
 vx vx 0 dc {vcom}
-xpre vxr vx outp outn vdd 0 imasar_preamp
+xpre vxr vx outp outn 0 vdd 0 imasar_preamp
 cwp outp 0 5f
 cwn outn 0 5f
 xlat outp outn lclk_low comp vdd 0 imasar_latch
@@ -35,7 +35,7 @@ rdn drain_n 0 100 noisy=0
 * a second preamp and latch with equal inputs, clocked once
 vxrw vxr_w 0 dc {vcom}
 vxw vx_w 0 dc {vcom} ac 1
-xprew vxr_w vx_w outp_w outn_w vdd 0 imasar_preamp
+xprew vxr_w vx_w outp_w outn_w 0 vdd 0 imasar_preamp
 cwpw outp_w 0 5f
 cwnw outn_w 0 5f
 vclk clock 0 pulse({vdd} 0 5n 1n 1n 124n 250n)

@@ -7,7 +7,7 @@ rclk clk_src clk 50
 vsmp smp_src 0 pulse(0 {vdd} 100n 1n 1n 200n 400n)
 xdrv smp_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xtrk smp_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
-xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_clockgen
+xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b 0 vdd 0 imasar_clockgen
 
 * estimated loads: 40 flip-flop clock pins, switch gates
 csar clk_sar 0 100f

@@ -7,7 +7,7 @@ vpre vdd_pre 0 {vdd}
 vxr vxr 0 dc {vcom} ac 0.5
 vx vx 0 dc {vcom} ac -0.5
 
-xpre vxr vx outp outn vdd_pre 0 imasar_preamp
+xpre vxr vx outp outn 0 vdd_pre 0 imasar_preamp
 cwp outp 0 5f
 cwn outn 0 5f
 xlat outp outn lclk comp vdd 0 imasar_latch

@@ -21,7 +21,7 @@ rxp sxp vxp 1k
 rrp srp vxrp 1k
 cxp vxp 0 918f
 crp vxrp 0 918f
-xprep vxrp vxp outpp outnp vdd 0 imasar_preamp
+xprep vxrp vxp outpp outnp 0 vdd 0 imasar_preamp
 cwpp outpp 0 5f
 cwnp outnp 0 5f
 xlatp outpp outnp lclk comp_pos vdd 0 imasar_latch
@@ -33,7 +33,7 @@ rxn sxn vxn 1k
 rrn srn vxrn 1k
 cxn vxn 0 918f
 crn vxrn 0 918f
-xpren vxrn vxn outpn outnn vdd 0 imasar_preamp
+xpren vxrn vxn outpn outnn 0 vdd 0 imasar_preamp
 cwpn outpn 0 5f
 cwnn outnn 0 5f
 xlatn outpn outnn lclk comp_neg vdd 0 imasar_latch

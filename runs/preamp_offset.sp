@@ -5,7 +5,7 @@ preamp input offset: the differential input that nulls its outputs, both inputs 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcom}
 vdiff inn cm 0
-xpre cm inn outp outn vdd 0 imasar_preamp
+xpre cm inn outp outn 0 vdd 0 imasar_preamp
 
 .control
 dc vdiff -2m 2m 2m

@@ -17,7 +17,7 @@ vsmp sample_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 xdrv sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 vtrk track_src 0 pwl(0 0 20n 0 21n {vdd} 100n {vdd} 101n 0)
 xtrk track_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
-xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_clockgen
+xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b 0 vdd 0 imasar_clockgen
 xsw vin msb lsb 0 vcom pm pl vx vxr rst rst_b boost boost_b smp smp_b cnv cnv_b vdd 0 imasar_switches
 xcap pm pl 0 vx vxr 0 imasar_cap_array
 * the core's loads
@@ -25,7 +25,7 @@ cwpm pm 0 5f
 cwpl pl 0 5f
 cwvx vx 0 5f
 cwvxr vxr 0 5f
-xpre vxr vx pp pn vdd 0 imasar_preamp
+xpre vxr vx pp pn 0 vdd 0 imasar_preamp
 cpp pp 0 10f
 cpn pn 0 10f
 

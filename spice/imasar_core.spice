@@ -1,15 +1,19 @@
-.subckt imasar_core vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss
+.subckt imasar_core vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range pd vdd vss
 
-* reference wiring, 0.5 ohm and 0.1 pf to each string
-* the 0.5 ohm includes the string's own 0.15 ohm feed, which capacitance-only extraction drops
-rrhm vrefh rhm 0.5
-rrlm vrefl rlm 0.5
-rrhl vrefh rhl 0.5
-rrll vrefl rll 0.5
-crhm rhm vss 100f
-crlm rlm vss 100f
-crhl rhl vss 100f
-crll rll vss 100f
+* reference wiring, 0.5 ohm and 0.1 pf to each string's feed
+* the 0.5 ohm includes the string's own 0.15 ohm end, which capacitance-only extraction drops
+rrhm vrefh fhm 0.5
+rrlm vrefl flm 0.5
+rrhl vrefh fhl 0.5
+rrll vrefl fll 0.5
+crhm fhm vss 100f
+crlm flm vss 100f
+crhl fhl vss 100f
+crll fll vss 100f
+
+* feeds and footers, the same cell at both strings
+xfm fhm flm rhm rlm range pd vdd vss imasar_feed
+xfl fhl fll rhl rll range pd vdd vss imasar_feed
 
 * strings and trees
 xsm rlm tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15 tm16 tm17 tm18 tm19 tm20 tm21 tm22 tm23 tm24 tm25 tm26 tm27 tm28 tm29 tm30 tm31 rhm vss imasar_string
@@ -28,10 +32,10 @@ cwvx vx vss 5f
 cwvxr vxr vss 5f
 
 * comparator
-xpre vxr vx pp pn vdd vss imasar_preamp
+xpre vxr vx pp pn pd vdd vss imasar_preamp
 xlat pp pn lclk comp vdd vss imasar_latch
 
 * control
-xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b vdd vss imasar_clockgen
+xcg clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b pd vdd vss imasar_clockgen
 
 .ends imasar_core

@@ -1,8 +1,14 @@
-.subckt imasar_preamp inp inn outp outn vdd vss
+.subckt imasar_preamp inp inn outp outn pd vdd vss
 
 * bias reference
 * 98 kohm: 10 uA at tt
-xrb vdd nbias vss sky130_fd_pr__res_high_po w=1 l=300
+xrb bias_top nbias vss sky130_fd_pr__res_high_po w=1 l=300
+
+* power-down
+* the reference opens and nbias is grounded, so the tail and the bleed mirror carry nothing.
+* 4 um: about 1 kohm in series with 98 kohm
+xpd_top bias_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_bias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * l = 1 um: the tail copy holds its ratio at 0.2 v vds
 xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the reference, 5 uA into the bleed bias diode
