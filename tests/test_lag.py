@@ -27,18 +27,19 @@ LAGS = (1.5e-9, 2.0e-9, 2.6e-9, 3.1e-9, 1.8e-9)
 MSB_STEP = -0.02
 
 
-def synthetic(lags=LAGS, weight=WEIGHT, weights=None, errors=(0, 0, 0, 0, 0), plate_delays=(0, 0, 0, 0, 0),
-              plate_offset=0.0, falling_first=False, rst_high=False, late=None, stop=STOP, msb_step=MSB_STEP,
-              stuck=None):
+def synthetic(lags=LAGS, weight=WEIGHT, weights=None, falling_weights=None, errors=(0, 0, 0, 0, 0),
+              plate_delays=(0, 0, 0, 0, 0), plate_offset=0.0, falling_first=False, rst_high=False, late=None,
+              stop=STOP, msb_step=MSB_STEP, stuck=None):
     """A lag.sp run whose held vx - vxr trails each ramp by lags[level] and whose pm trails vin_src.
 
     Each ramp crosses its level at the nominal fall and rst falls RST_DELAY later, so that the
     input differs by 7 mV between the two samplings of a level. msb sits at the level in each hold
     and steps by msb_step from 200 ns to 450 ns after the fall, and the held charge follows it with
-    the level's weight. errors[level] adds a static error to the sampled value, and stuck holds
+    the level's weight, or with falling_weights[level] in a falling sampling. errors[level] adds a static error to the sampled value, and stuck holds
     every sampling at that input. vxr steps by 5 mV at every sampling, so that vx alone would
     misread each lag by about 5 ns."""
     weights = weights or (weight,) * len(lag.LEVELS)
+    falling_weights = falling_weights or weights
     time = np.arange(round(stop / 1e-9) + 1) * 1e-9
     table = {"time": time}
     sample = np.zeros_like(time)
@@ -75,7 +76,7 @@ def synthetic(lags=LAGS, weight=WEIGHT, weights=None, errors=(0, 0, 0, 0, 0), pl
         source = level + sign * lag.SLOPE * (instant - fall) if stuck is None else stuck
         hold = (time >= instant + 2e-9) & (time < fall + lag.PERIOD_S - 300e-9)
         vxr = np.where(hold, 0.9 + 0.005 * (index + 1), vxr)
-        gain = weights[index // 2]
+        gain = weights[index // 2] if sign > 0 else falling_weights[index // 2]
         value = OFFSET + gain * (msb - source + sign * lag.SLOPE * lags[index // 2] + errors[index // 2])
         held = np.where(hold, value, held)
 
@@ -173,6 +174,41 @@ def test_known_lags_end_to_end(tmp_path):
     assert out["lag_spread_ns"] == pytest.approx(1.6, abs=0.01)
     assert out["held_error_980mv_lsb"] == pytest.approx(0.2, abs=0.001)
     assert out["held_error_lsb"] == pytest.approx(0.2, abs=0.001)
+
+
+def test_negative_worst_error(tmp_path):
+    # -0.5 LSB at the top is 0.1 LSB above the others, so the worst error is -0.4 LSB
+    result = run(write(tmp_path, synthetic(errors=(0, 0, 0, 0, -0.5 * LSB))))
+    assert result.returncode == 0
+    out = figures(result.stdout)
+    assert out["held_error_1400mv_lsb"] == pytest.approx(-0.4, abs=0.001)
+    assert out["held_error_100mv_lsb"] == pytest.approx(0.1, abs=0.001)
+    assert out["held_error_lsb"] == pytest.approx(0.4, abs=0.001)
+
+
+def test_rising_and_falling_weights_differ(tmp_path):
+    # each level's weight is the mean of its two samplings, which leaves the lag exact
+    rising = (0.85, 0.87, 0.86, 0.87, 0.87)
+    falling = (0.89, 0.87, 0.88, 0.87, 0.87)
+    rows = lag.samplings(synthetic(weights=rising, falling_weights=falling))
+    _, weights, result, _ = lag.lags(rows)
+    assert weights == pytest.approx([0.87] * 5, abs=1e-6)
+    assert result == pytest.approx(np.array(LAGS), abs=0.001e-9)
+    out = figures(run(write(tmp_path, synthetic(weights=rising, falling_weights=falling))).stdout)
+    assert out["held_weight_min"] == pytest.approx(0.87, abs=1e-6)
+    assert out["held_weight_max"] == pytest.approx(0.87, abs=1e-6)
+    assert out["lag_100mv_ns"] == pytest.approx(1.5, abs=0.001)
+    assert out["lag_750mv_ns"] == pytest.approx(2.6, abs=0.001)
+
+
+def test_figures_to_their_printed_digits(tmp_path):
+    # 1.5 V / 1024 is the LSB, so -12.5 LSB at the top prints as exactly -10 about the mean
+    result = run(write(tmp_path, synthetic(errors=(0, 0, 0, 0, -12.5 * LSB))))
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    for line in ["held_error_100mv_lsb = 2.5000", "held_error_1400mv_lsb = -10.0000", "held_error_lsb = 10.0000",
+                 "lag_ns = 3.1000", "lag_spread_ns = 1.6000", "held_weight_min = 0.870000"]:
+        assert line in lines
 
 
 def test_missing_reference_fails(tmp_path, monkeypatch):
