@@ -1,9 +1,10 @@
 bootstrapped switches: terminal voltages and gate droop over three conversions at one input
 .options num_threads=1 klu method=gear
-.param vinput=0
+.param vinput=0 input_at_vdd=0
 
 vvdd vdd 0 {vdd}
-vvin vin_src 0 {vinput}
+* input_at_vdd=1 puts the input on the corner's own supply, which --at cannot name
+vvin vin_src 0 {input_at_vdd ? vdd : vinput}
 rvin vin_src vin 1k
 vvcom vcom_src 0 {vcom}
 rvcom vcom_src vcom 1k

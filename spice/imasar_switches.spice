@@ -4,16 +4,21 @@
 xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * charge while off
-* bottom is released late, so that the gate is off before bottom leaves the input and no current
-* flows from it to vss
-xlate1 on_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
-xlate2 late vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+* bottom follows on_b four inverters late. on the fall the gate is then off before bottom leaves the
+* input, so no current flows from it to vss. on the rise the gate draws its charge from the capacitor
+* while bottom is still held, so bottom never floats below vss with the input near vdd
+xlate1 on_b vss vss vdd vdd early sky130_fd_sc_hd__inv_1
+xlate2 early vss vss vdd vdd early_b sky130_fd_sc_hd__inv_1
+xlate3 early_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+xlate4 late vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
 * long channels where a device holds the boosted gate or top off, against leakage at ff_hot
 xpct vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbot bottom late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um keeps bottom within 25 mv of vss while the gate charges from the capacitor
+xnbot bottom late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * lift while on
-xpgate top lift gate top sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um: a slower rise of the gate kicks the input less through the switch's overlap
+xpgate top lift gate top sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnin in gate bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnlift lift gate bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnkick lift on bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,9 +33,11 @@ xpmiddle vdd on_b middle vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * wells
 * bottom is an isolated p-well in a deep n-well on top, joined to the pfets' n-well, so it never sits
 * more than vdd below it and only top's junction to the substrate carries the boost. middle is an
-* isolated p-well in a deep n-well on vdd. the junctions are given as capacitance from the kit's cj and
-* cjsw at the drawn size, because the kit's parasitic diode subcircuits carry microamperes at 0.8 v of
-* reverse bias in a transient here
+* isolated p-well in a deep n-well on vdd. the junctions are capacitance from the kit's cj and cjsw at
+* estimated well sizes, because the cell is not drawn yet: bottom 8 x 6 um in a 10 x 8 um deep n-well,
+* middle 3 x 4 um. the kit's pw2dn and ps2dn subcircuits leak only picoamperes here, but their series
+* resistance of about 1e-11 ohm stalls a transient ("timestep too small") where a junction's node is
+* driven through a real impedance, as middle is
 cbottom bottom top 30f
 cmiddle middle vdd 10f
 ctop top vss 35f
