@@ -100,13 +100,13 @@ edges: sar build/edges/convert_short.sp build/edges/convert_fine.sp
 
 build/edges/convert_short.sp: benches/convert.sp
 	mkdir -p build/edges
-	grep -q '^tran 2n 4.22u$$' $<
-	sed -e '1s/$$/, first 2.5 us/' -e '1a * written by the makefile from $<' -e 's/^tran 2n 4.22u$$/tran 2n 2.5u/' $< > $@
+	grep -q '^tran 2n $$&stop$$' $<
+	sed -e '1s/$$/, first 2.5 us/' -e '1a * written by the makefile from $<' -e 's/^tran 2n $$&stop$$/tran 2n 2.5u/' $< > $@
 
 build/edges/convert_fine.sp: benches/convert.sp
 	mkdir -p build/edges
-	grep -q '^tran 2n 4.22u$$' $<
-	sed -e '1s/$$/, first 2.5 us at a 0.2 ns step/' -e '1a * written by the makefile from $<' -e 's/^tran 2n 4.22u$$/tran 2n 2.5u 0 0.2n/' $< > $@
+	grep -q '^tran 2n $$&stop$$' $<
+	sed -e '1s/$$/, first 2.5 us at a 0.2 ns step/' -e '1a * written by the makefile from $<' -e 's/^tran 2n $$&stop$$/tran 2n 2.5u 0 0.2n/' $< > $@
 
 # each block's shortest bench at the crossings that the ranges allow, and convert at the ends of the range
 CROSSINGS := ff_low_hot ss_high_cold ss_cold_rc_low ff_hot_rc_high
@@ -136,17 +136,17 @@ bootstrap: sar layout $(BOOT_DECKS)
 # the tops at t = 0 and each gate's boost at the first fall of sample, in every deck below
 BOOT_CHECKS := \
   -e '/^xdut /a .save v(vin) v(vcom) v(xdut.xsw.gin) v(xdut.xsw.grst) v(xdut.xsw.xbin.top) v(xdut.xsw.xbrst.top)' \
-  -e '/^tran 2n 4.22u$$/a let bin_boost = v(xdut.xsw.gin) - v(vin)' \
-  -e '/^tran 2n 4.22u$$/a let brst_boost = v(xdut.xsw.grst) - v(vcom)' \
-  -e '/^tran 2n 4.22u$$/a meas tran bin_top_start_v find v(xdut.xsw.xbin.top) at=0' \
-  -e '/^tran 2n 4.22u$$/a meas tran brst_top_start_v find v(xdut.xsw.xbrst.top) at=0' \
-  -e '/^tran 2n 4.22u$$/a meas tran bin_boost_v find bin_boost when v(sample)=0.8 fall=1' \
-  -e '/^tran 2n 4.22u$$/a meas tran brst_boost_v find brst_boost when v(sample)=0.8 fall=1'
+  -e '/^tran 2n $$&stop$$/a let bin_boost = v(xdut.xsw.gin) - v(vin)' \
+  -e '/^tran 2n $$&stop$$/a let brst_boost = v(xdut.xsw.grst) - v(vcom)' \
+  -e '/^tran 2n $$&stop$$/a meas tran bin_top_start_v find v(xdut.xsw.xbin.top) at=0' \
+  -e '/^tran 2n $$&stop$$/a meas tran brst_top_start_v find v(xdut.xsw.xbrst.top) at=0' \
+  -e '/^tran 2n $$&stop$$/a meas tran bin_boost_v find bin_boost when v(sample)=0.8 fall=1' \
+  -e '/^tran 2n $$&stop$$/a meas tran brst_boost_v find brst_boost when v(sample)=0.8 fall=1'
 
 build/bootstrap/convert_empty.sp: benches/convert.sp
 	mkdir -p build/bootstrap
 	grep -q '^xdut ' $<
-	grep -q '^tran 2n 4.22u$$' $<
+	grep -q '^tran 2n $$&stop$$' $<
 	sed -e '1s/$$/, both boost capacitors empty at the start/' -e '1a * written by the makefile from $<' \
 	  -e '/^xdut /a .ic v(xdut.xsw.xbin.top)=0 v(xdut.xsw.xbrst.top)=0' $(BOOT_CHECKS) $< > $@
 
@@ -154,7 +154,7 @@ build/bootstrap/convert_empty.sp: benches/convert.sp
 build/bootstrap/convert_idle.sp: benches/convert.sp
 	mkdir -p build/bootstrap
 	grep -q '^xdut ' $<
-	grep -q '^tran 2n 4.22u$$' $<
+	grep -q '^tran 2n $$&stop$$' $<
 	sed -e '1s/$$/, both boost capacitors as 1 ms of idle left them/' -e '1a * written by the makefile from $<' \
 	  -e '/^xdut /a .ic v(xdut.xsw.xbin.top)={bin_top} v(xdut.xsw.bin)={bin_bottom} v(xdut.xsw.xbrst.top)={brst_top} v(xdut.xsw.brst)={brst_bottom}' \
 	  $(BOOT_CHECKS) $< > $@
@@ -162,13 +162,13 @@ build/bootstrap/convert_idle.sp: benches/convert.sp
 build/bootstrap/convert_pair.sp: benches/convert.sp
 	mkdir -p build/bootstrap
 	grep -q '^xdut ' $<
-	grep -q '^tran 2n 4.22u$$' $<
+	grep -q '^tran 2n $$&stop$$' $<
 	grep -q '^vvin vin_src 0 {vin}$$' $<
 	grep -q '^\.param vin=' $<
 	sed -e '1s/$$/, two back to back with vin stepping at 3.9 us/' -e '1a * written by the makefile from $<' \
 	  -e '/^\.param vin=/a .param vin_next=0.0754395' \
 	  -e 's/^vvin vin_src 0 {vin}$$/vvin vin_src 0 pwl(0 {vin} 3.9u {vin} 3.901u {vin_next})/' \
-	  $(BOOT_CHECKS) -e 's/^tran 2n 4.22u$$/tran 2n 8.3u/' $< > $@
+	  $(BOOT_CHECKS) -e 's/^tran 2n $$&stop$$/tran 2n 8.3u/' $< > $@
 
 # cost of one conversion at tt: ngspice's own account of time points, iterations and time
 COST_INPUT := 0.6569824

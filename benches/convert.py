@@ -18,9 +18,11 @@ DATA_DELAY_S = 50e-9
 STROBE_LEAD_S = 1e-9
 BITS = [f"v(data{i})" for i in range(9, -1, -1)]
 CODES = [f"v(code{i})" for i in range(9, -1, -1)]
-LOGIC_INPUTS = {"clk_sar": "v(clk_sar)", "rst_n": "v(rst_n)", "start": "v(start)", "comp": "v(comp)"}
+LOGIC_INPUTS = {"clk_sar": "v(clk_sar)", "rst_n": "v(rst_n)", "pd": "v(pd)", "start": "v(start)", "range": "v(range)",
+                "comp": "v(comp)"}
 COLUMNS = ["time", "v(clk)", "v(done)", *BITS, "v(xdut.vx)", "v(xdut.vxr)", "v(xdut.lclk)",
            *LOGIC_INPUTS.values(), "v(sample)", *CODES, "v(vin_src)", "v(vrefh_src)", "i(vvdd)", "i(vvrefh)"]
+FULL_SCALE_RANGES = {0: "v(vrefh_src)", 1: "v(clk)"}
 SETTLED_S = 20e-9
 MIN_RAMP_S = 20e-12
 MAX_RAMP_S = 5e-9
@@ -109,6 +111,21 @@ def edges(table):
     return states, decisions
 
 
+def input_range(table, vdd):
+    """The range that the run held, which must be a logic level for the whole run."""
+    level_range = table["v(range)"]
+    high, low = np.all(level_range > 0.8 * vdd), np.all(level_range < 0.2 * vdd)
+    if not (high or low):
+        raise DataError("range is no steady logic level")
+    return 1 if high else 0
+
+
+def full_scale(table, selected):
+    """vrefh in range 0, the supply (the clock's high level) in range 1."""
+    column = table[FULL_SCALE_RANGES[selected]]
+    return float(np.max(column)) if selected else float(column[0])
+
+
 def analyse(table):
     time = table["time"]
     vdd = float(np.max(table["v(clk)"]))
@@ -123,8 +140,8 @@ def analyse(table):
     code = word(table, BITS, read_time, vdd)
 
     vin = float(table["v(vin_src)"][0])
-    vrefh = float(table["v(vrefh_src)"][0])
-    lsb = vrefh / 1024
+    selected = input_range(table, vdd)
+    lsb = full_scale(table, selected) / 1024
     ideal = math.floor(vin / lsb)
 
     current = -(table["i(vvdd)"] + table["i(vvrefh)"])
@@ -147,12 +164,14 @@ def analyse(table):
     done_edge = next((index for index, state in enumerate(states, 1) if state[2]), 0)
 
     return {
+        "range": selected,
         "code": code,
         "ideal_code": ideal,
         "code_error_lsb": code - ideal,
         "core_supply_current_ua": supply * 1e6,
         "vx_min_v": float(np.min(vx)),
         "vx_max_v": float(np.max(vx)),
+        "vx_headroom_v": float(min(np.min(vx), vdd - np.max(vx))),
         "bit0_margin_mv": margin * 1e3,
         "done_time_us": done_time * 1e6,
         "done_clock_edges": done_edge,
@@ -190,7 +209,7 @@ def logic_deck(table, stop, header, netlist):
         lines += [f"+ {time:.6e} {value:.4f}" for time, value in points]
         lines.append("+ )")
     outputs = " ".join(["sample", "track", *(f"code{i}" for i in range(9, -1, -1)), *(f"data{i}" for i in range(9, -1, -1)), "done"])
-    lines += [f"xsar clk_sar rst_n start comp {outputs} vdd_logic 0 imasar_sar",
+    lines += [f"xsar clk_sar rst_n pd start range comp {outputs} vdd_logic 0 imasar_sar",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 2n {stop:.6e}", "wrdata logic.dat i(vlogic)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -326,7 +345,8 @@ def main(arguments):
             logic = logic_current(table, folder, stop - CONVERSION_S, stop, stop + LOGIC_TAIL_S)
             figures["logic_supply_current_ua"] = logic * 1e6
             figures["supply_current_ua"] = figures["core_supply_current_ua"] + logic * 1e6
-        if os.environ.get("SIGNOFF_CORNER") in AGREEMENT_CORNERS:
+        # the agreement row is the specification's, in range 0 alone
+        if os.environ.get("SIGNOFF_CORNER") in AGREEMENT_CORNERS and figures["range"] == 0:
             figures["model_code"] = model_code(folder, float(table["v(vin_src)"][0]))
             figures["model_difference_lsb"] = figures["model_code"] - figures["code"]
     except (DataError, OSError, subprocess.SubprocessError, model.BlockError, model_params.ParamError, model_sim.ModelSimError) as error:

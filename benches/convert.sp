@@ -3,7 +3,11 @@ imasar one conversion, the sar logic co-simulated in icarus
 .options num_threads=1 klu method=gear
 * gear, because trapezoidal integration rings on the cells' nodes, which carry almost no
 * capacitance, and there let flip-flops miss clk_sar edges
-.param vin=0.7492676 range=0
+.param vin=0.7492676 range=0 fraction=-1 wake=0
+* range 1 takes its input as a fraction of vdd. wake, when above 0, holds pd high from the start until
+* that time, and the run grows by the time that pd holds the logic and the synchroniser's two clocks
+.param stop={4.22u + (wake > 0 ? wake - 250n + 500n : 0)}
+.csparam stop={stop}
 
 * bench sources and their impedances
 vvdd vdd 0 {vdd}
@@ -13,7 +17,7 @@ vvrefl vrefl_src 0 0
 rvrefl vrefl_src vrefl 1
 vvcom vcom_src 0 {vcom}
 rvcom vcom_src vcom 1k
-vvin vin_src 0 {vin}
+vvin vin_src 0 {fraction < 0 ? vin : fraction*vdd}
 rvin vin_src vin 1k
 
 * 4 mhz clock, reset low for 250 ns, start high
@@ -26,7 +30,7 @@ vstart start_src 0 pwl(0 {vdd} 1 {vdd})
 rstart start_src start 50
 vrange range_src 0 {range*vdd}
 rrange range_src range 50
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 {wake > 0 ? vdd : 0} {max(wake, 1n)} {wake > 0 ? vdd : 0} {max(wake, 1n) + 1n} 0)
 rpd pd_src pd 50
 
 xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range pd vdd 0 imasar_core
@@ -36,8 +40,8 @@ xdut vin vrefh vrefl vcom clk clk_sar comp sample track code9 code8 code7 code6 
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/imasar_sar.vvp"] delay=0.2n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n input_load=1f
-ainputs [clk_sar rst_n start comp] [clk_sar_d rst_n_d start_d comp_d] to_logic
-alogic [clk_sar_d rst_n_d start_d comp_d] [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_logic
+ainputs [clk_sar rst_n pd start range comp] [clk_sar_d rst_n_d pd_d start_d range_d comp_d] to_logic
+alogic [clk_sar_d rst_n_d pd_d start_d range_d comp_d] [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_logic
 aoutputs [sample_d track_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [sample_drive track_drive code9_drive code8_drive code7_drive code6_drive code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done] from_logic
 
 * the outputs that drive the core leave _1 flip-flops in the gate netlist. data and done go to the
@@ -75,7 +79,7 @@ cdata2 data2 0 10f
 cdata1 data1 0 10f
 cdata0 data0 0 10f
 
-.save v(clk) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xdut.vx) v(xdut.vxr) v(xdut.pm) v(xdut.lclk) v(clk_sar) v(rst_n) v(start) v(comp) v(sample) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin_src) v(vrefh_src) i(vvdd) i(vvrefh)
+.save v(range) v(pd) v(clk) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xdut.vx) v(xdut.vxr) v(xdut.pm) v(xdut.lclk) v(clk_sar) v(rst_n) v(start) v(comp) v(sample) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin_src) v(vrefh_src) i(vvdd) i(vvrefh)
 
 .control
 * xspice devices lower trtol to 1, which doubles the time points; 7 is the default of a deck without them
@@ -83,7 +87,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * the run ends about 80 ns after done, so a lost clk_sar edge leaves done outside it
-tran 2n 4.22u
-wrdata convert.dat v(clk) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xdut.vx) v(xdut.vxr) v(xdut.pm) v(xdut.lclk) v(clk_sar) v(rst_n) v(start) v(comp) v(sample) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin_src) v(vrefh_src) i(vvdd) i(vvrefh)
+tran 2n $&stop
+wrdata convert.dat v(clk) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xdut.vx) v(xdut.vxr) v(xdut.pm) v(xdut.lclk) v(clk_sar) v(rst_n) v(start) v(comp) v(sample) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin_src) v(vrefh_src) v(range) v(pd) i(vvdd) i(vvrefh)
 .endc
 .end

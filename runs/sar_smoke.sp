@@ -14,11 +14,11 @@ vcomp comp_source 0 {vdd}
 rcomp_high comp_source comp_high 100
 rcomp_low 0 comp_low 100
 
-xhigh clk rst_n start comp_high sample_high track_high
+xhigh clk rst_n 0 start 0 comp_high sample_high track_high
 + hcode9 hcode8 hcode7 hcode6 hcode5 hcode4 hcode3 hcode2 hcode1 hcode0
 + hdata9 hdata8 hdata7 hdata6 hdata5 hdata4 hdata3 hdata2 hdata1 hdata0
 + hdone vdd 0 imasar_sar
-xlow clk rst_n start comp_low sample_low track_low
+xlow clk rst_n 0 start 0 comp_low sample_low track_low
 + lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0
 + ldata9 ldata8 ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0
 + ldone vdd 0 imasar_sar

@@ -1,19 +1,17 @@
 .subckt imasar_clockgen clk sample track lclk clk_sar rst rst_b boost boost_b smp smp_b cnv cnv_b pd vdd vss
 
-* clock gate
+* clock gate and latch clock
 * stops lclk and clk_sar in power-down while clk runs. its latch takes pd only while clk is low, so a
-* change of pd near a rising edge can at worst shorten one pulse, which the sar's synchroniser absorbs
+* change of pd near a rising edge can at worst shorten one pulse, which the sar's synchroniser absorbs.
+* its output edges are sharp, so it drives the latch's clock inverter and the delay chain directly
 xrun pd vss vss vdd vdd run sky130_fd_sc_hd__inv_1
-xgate clk run vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
-
-* latch clock
-xlclk gclk vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
+xgate clk run vss vss vdd vdd lclk sky130_fd_sc_hd__dlclkp_1
 
 * sar clock, clk delayed by td
 * four delay cells, each loaded by 206 ff: td from 6.6 ns at ff_hot to 16 ns at ss_cold, several
 * times the latch's decision time. a longer chain ripples on every clock edge and slows the
 * converter's transient, and an rc delay's slow ramp let the flip-flops race through
-xtd1 gclk vss vss vdd vdd td1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtd1 lclk vss vss vdd vdd td1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtdc1 td1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtd2 td1 vss vss vdd vdd td2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtdc2 td2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

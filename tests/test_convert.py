@@ -32,9 +32,11 @@ def stepped(time, moments, values):
 
 
 def synthetic(code, vin=0.7492676, vdd_current=100e-6, vref_current=65e-6,
-              early_current=1e-3, margin=0.7e-3, done=True, lost_edge=None):
+              early_current=1e-3, margin=0.7e-3, done=True, lost_edge=None, selected_range=0):
     time = np.linspace(0, STOP, 42201)
     table = {"time": time, "v(clk)": square(time, CLOCK_DELAY)}
+    table["v(range)"] = np.full_like(time, VDD * selected_range)
+    table["v(pd)"] = np.zeros_like(time)
     table["v(xdut.lclk)"] = table["v(clk)"]
     table["v(clk_sar)"] = square(time, CLOCK_DELAY + SAR_DELAY)
     table["v(rst_n)"] = np.where(time >= RELEASE, VDD, 0.0)
@@ -245,3 +247,29 @@ def test_logic_netlist_takes_only_used_kit_cells(tmp_path, monkeypatch):
     sar.write_text(".subckt imasar_sar a y\nx1 a y cell_c\n.ends imasar_sar\n")
     with pytest.raises(convert.DataError, match="cell_c"):
         convert.logic_netlist(str(tmp_path))
+
+
+def test_range_1_takes_vdd_as_full_scale():
+    lsb = VDD / 1024
+    figures = convert.analyse(synthetic(511, vin=511.5 * lsb, selected_range=1))
+    assert figures["range"] == 1
+    assert figures["ideal_code"] == 511
+    assert figures["code_error_lsb"] == 0
+    # the same input in range 0 is code 613
+    assert convert.analyse(synthetic(511, vin=511.5 * lsb))["ideal_code"] == 613
+
+
+def test_range_that_moves_fails():
+    table = synthetic(511, selected_range=1)
+    table["v(range)"] = np.where(table["time"] > 2e-6, 0.0, table["v(range)"])
+    with pytest.raises(convert.DataError, match="range"):
+        convert.analyse(table)
+
+
+@pytest.mark.parametrize("low,high,headroom", [(0.1, 1.75, 0.05), (0.04, 1.7, 0.04)])
+def test_vx_headroom_is_the_nearer_rail(low, high, headroom):
+    table = synthetic(511)
+    time = table["time"]
+    table["v(xdut.vx)"] = np.where((time > 1e-6) & (time < 1.1e-6), low, table["v(xdut.vx)"])
+    table["v(xdut.vx)"] = np.where((time > 2e-6) & (time < 2.1e-6), high, table["v(xdut.vx)"])
+    assert convert.analyse(table)["vx_headroom_v"] == pytest.approx(headroom, abs=1e-6)
