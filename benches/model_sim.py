@@ -15,7 +15,7 @@ MODES = {
     "ramp": ("start", "stop"),
     "sine": ("offset", "amplitude", "frequency"),
 }
-OPTIONAL = ("vrefh", "vrefl", "vin_step_ns")
+OPTIONAL = ("vrefh", "vrefl", "vdd", "range", "vin_step_ns")
 
 
 class ModelSimError(Exception):

@@ -6,7 +6,9 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/imasar_sar.sv
 export SDC_FILE = $(FLOW_DIR)/imasar_sar.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# SYNTH_HDL_FRONTEND is left unset, so the RTL is read by yosys' own reader, because slang takes
+# no flip-flop with both a set and a clear (the pd synchroniser)
 
 # The kit's nearest supplies outside 1.7 to 1.9 V are 1.60 V and 1.95 V. Both are taken at -40 C,
 # because at 1.60 V the cells are slower cold than at 100 C and at 1.95 V the flip-flops are faster.

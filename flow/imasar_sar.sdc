@@ -8,7 +8,7 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start comp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n pd start range comp}]
 
 # 30 fF on every output covers a tree's decoder (about 12 fF on a code bit) and the wire to it
 set_load 0.03 [all_outputs]
@@ -21,6 +21,15 @@ set_input_delay -clock clk -min [expr {250 - 14}] [get_ports comp]
 # with td from 6.6 ns (ff_hot) to 16 ns (ss_cold)
 set_input_delay -clock clk -max [expr {125 - 6.6}] [get_ports {rst_n start}]
 set_input_delay -clock clk -min [expr {125 - 16}] [get_ports {rst_n start}]
+
+# pd is asynchronous to clk. it sets the synchroniser at once, and its release reaches the state
+# flip-flops only through the synchroniser's two flip-flops, so none of its paths is timed.
+set_false_path -from [get_ports pd]
+
+# range is expected to change only while start is low, but may change at any time. it reaches
+# only the range register, which compares two registered copies, so a change near an edge is
+# taken one clock later and its paths are not timed.
+set_false_path -from [get_ports range]
 
 # the next decision is taken at the clk edge 250 - 16 ns after clk_sar at ss_cold, and the
 # trees need 200 ns after a select change, so sample, track and code settle within 34 ns

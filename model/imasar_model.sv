@@ -3,10 +3,13 @@
 module imasar_model (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       pd,
   input  logic       start,
+  input  logic       range,
   input  real        vin,
   input  real        vrefh,
   input  real        vrefl,
+  input  real        vdd,
   output logic [9:0] data,
   output logic       done
 );
@@ -34,6 +37,8 @@ module imasar_model (
   real   seed_value;
   int    noise_state;
 
+  logic       clk_enable;
+  logic       clk_gated;
   logic       clk_sar;
   logic       comp = 1'b0;
   logic       sample;
@@ -62,7 +67,9 @@ module imasar_model (
   imasar_sar sar (
     .clk(clk_sar),
     .rst_n(rst_n),
+    .pd(pd),
     .start(start),
+    .range(range),
     .comp(comp),
     .sample(sample),
     .track(track),
@@ -132,13 +139,22 @@ module imasar_model (
     noise_state = int'(seed_value);
   end
 
-  // sar clock
-  always @(clk)
-    clk_sar <= #(clk_sar_delay * 1.0e9) clk;
+  // clock gate at the clock generator's input, a latch open while clk is low
+  always_latch
+    if (!clk)
+      clk_enable = !pd;
 
-  // ratiometric taps
+  assign clk_gated = clk & clk_enable;
+
+  // sar clock
+  always @(clk_gated)
+    clk_sar <= #(clk_sar_delay * 1.0e9) clk_gated;
+
+  // ratiometric taps, with the strings' top on vdd in range 1
   function automatic real tap_voltage(input real tap);
-    return vrefl + (tap - vrefl_param) * (vrefh - vrefl) / (vrefh_param - vrefl_param);
+    real top;
+    top = (range === 1'b1) ? vdd : vrefh;
+    return vrefl + (tap - vrefl_param) * (top - vrefl) / (vrefh_param - vrefl_param);
   endfunction
 
   // sampling delay against vin, held at the table's ends
@@ -194,7 +210,7 @@ module imasar_model (
     end
 
   // latch decisions, held between strobes like the set-reset latch
-  always @(posedge clk or negedge rst_n) begin
+  always @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       comp <= 1'b0;
     end else if (sample === 1'b0 && decision < BITS) begin

@@ -14,6 +14,9 @@ TOP = "imasar_sar"
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
+# hilomap places a tie cell with only the output it uses, so the netlist does not name the other
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": ("HI", "LO")}
+
 
 class NetlistError(Exception):
     pass
@@ -135,7 +138,7 @@ def cell_lines(module, kit_ports, names):
                 nodes.append(SUPPLY_PINS[pin])
             elif connections.get(pin):
                 nodes.append(node_of(connections[pin], cell_name, pin, names))
-            elif directions.get(pin) == "output":
+            elif directions.get(pin) == "output" or pin in TIE_OUTPUTS.get(kind, ()):
                 nodes.append(f"{instance[1:]}_{pin.lower()}_open")
             else:
                 raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is not connected")

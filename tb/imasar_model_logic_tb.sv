@@ -6,15 +6,17 @@ module imasar_model_logic_tb;
   localparam int STEPS = 16;
   localparam logic [9:0] FIRST_TRIAL = 10'd512;
   localparam real SETTLE = 10.0;
-  localparam real LSB = 1.5 / 1024.0;
   localparam int CLOCK_LIMIT = 2000;
 
   logic       clk;
   logic       rst_n;
+  logic       pd;
   logic       start;
+  logic       range;
   real        vin;
   real        vrefh = 1.5;
   real        vrefl = 0.0;
+  real        vdd = 1.8;
   logic       done;
   logic [9:0] data;
 
@@ -25,10 +27,13 @@ module imasar_model_logic_tb;
   imasar_model dut (
     .clk(clk),
     .rst_n(rst_n),
+    .pd(pd),
     .start(start),
+    .range(range),
     .vin(vin),
     .vrefh(vrefh),
     .vrefl(vrefl),
+    .vdd(vdd),
     .data(data),
     .done(done)
   );
@@ -55,6 +60,10 @@ module imasar_model_logic_tb;
     @(posedge dut.clk_sar);
     #(SETTLE);
   endtask
+
+  function automatic real lsb();
+    return ((range === 1'b1) ? vdd : vrefh) / 1024.0;
+  endfunction
 
   task automatic check_idle(input string where);
     check(dut.sar.sample === 1'b1, {where, ": sample high"});
@@ -87,13 +96,27 @@ module imasar_model_logic_tb;
     @(negedge clk) rst_n = 1'b1;
   endtask
 
+  // the clock gate stops clk_sar while pd is high, so these count the bench's clock
+  task automatic next_clock();
+    @(posedge clk);
+    #(SETTLE);
+  endtask
+
+  // the synchroniser holds the idle state over two clk_sar edges after pd falls
+  task automatic wake_up(input string where);
+    for (int k = 1; k <= 2; k++) begin
+      next_edge();
+      check_idle($sformatf("%s, edge %0d after pd fell", where, k));
+    end
+  endtask
+
   // sixteen edges from reset release, start rising or the last done;
   // done must rise on the sixteenth and no earlier
   task automatic expect_conversion(input real input_lsb, input string name);
     int step;
     int result;
     result = $floor(input_lsb);
-    vin = input_lsb * LSB;
+    vin = input_lsb * lsb();
     for (int k = 1; k <= STEPS; k++) begin
       next_edge();
       step = k % STEPS;
@@ -120,7 +143,9 @@ module imasar_model_logic_tb;
 
     $timeformat(-9, 0, " ns", 0);
     rst_n = 1'b1;
+    pd = 1'b0;
     start = 1'b1;
+    range = 1'b0;
     vin = 0.0;
     failures = 0;
     held = 10'd0;
@@ -151,7 +176,7 @@ module imasar_model_logic_tb;
     expect_conversion(1023.75, "1023.75 again");
 
     // start low at clock 10 and high at clock 30, counted from the last done
-    vin = 300.5 * LSB;
+    vin = 300.5 * lsb();
     for (int k = 1; k <= 10; k++) begin
       next_edge();
       check(dut.sar.track === (k <= 4), $sformatf("before start fell, clock %0d: track", k));
@@ -165,7 +190,7 @@ module imasar_model_logic_tb;
     expect_conversion(300.5, "after start rose");
 
     // start low for the last clock of a finished conversion
-    vin = 700.5 * LSB;
+    vin = 700.5 * lsb();
     for (int k = 1; k <= 15; k++)
       next_edge();
     check(dut.sar.code === 10'd700, "finished code before start fell");
@@ -176,7 +201,7 @@ module imasar_model_logic_tb;
     expect_conversion(700.5, "after short start pulse");
 
     // start low for two clocks while sampling
-    vin = 222.5 * LSB;
+    vin = 222.5 * lsb();
     for (int k = 1; k <= 2; k++)
       next_edge();
     check(dut.sar.track === 1'b1, "track high before start fell");
@@ -189,7 +214,7 @@ module imasar_model_logic_tb;
     expect_conversion(222.5, "after start low while sampling");
 
     // reset in mid-conversion
-    vin = 123.5 * LSB;
+    vin = 123.5 * lsb();
     for (int k = 1; k <= 8; k++)
       next_edge();
     #20 pulse_reset(2, "reset in mid-conversion");
@@ -201,6 +226,108 @@ module imasar_model_logic_tb;
     check(dut.sar.track === 1'b1, "track high before reset");
     #20 pulse_reset(1, "reset while sampling");
     expect_conversion(900.5, "900.5 after reset while sampling");
+
+    // power-down at clock 10 of a conversion
+    vin = 345.5 * lsb();
+    for (int k = 1; k <= 10; k++)
+      next_edge();
+    check(dut.sar.code === trial_code(10, 345), "trial before power-down");
+    pd = 1'b1;
+    #(SETTLE) check_idle("pd raised at clock 10");
+    for (int k = 11; k <= 20; k++) begin
+      next_clock();
+      check_idle($sformatf("powered down, clock %0d", k));
+    end
+    pd = 1'b0;
+    wake_up("power-down at clock 10");
+    expect_conversion(345.5, "345.5 after power-down");
+    expect_conversion(346.5, "346.5");
+
+    // start falling while powered down, rising after pd fell
+    vin = 77.5 * lsb();
+    for (int k = 1; k <= 2; k++)
+      next_edge();
+    pd = 1'b1;
+    next_clock();
+    check_idle("pd raised while sampling");
+    start = 1'b0;
+    for (int k = 1; k <= 3; k++) begin
+      next_clock();
+      check_idle($sformatf("start low while powered down, clock %0d", k));
+    end
+    pd = 1'b0;
+    for (int k = 1; k <= 3; k++) begin
+      next_edge();
+      check_idle($sformatf("start low after pd fell, clock %0d", k));
+    end
+    start = 1'b1;
+    expect_conversion(77.5, "77.5 after start rose");
+
+    // range change after clock 8, registered at clock 9 and abandoning the conversion at clock 10
+    vin = 600.5 * 1.8 / 1024.0;
+    for (int k = 1; k <= 8; k++)
+      next_edge();
+    range = 1'b1;
+    next_edge();
+    check(dut.sar.sample === 1'b0, "conversion goes on at clock 9");
+    next_edge();
+    check_idle("range change abandons at clock 10");
+    expect_conversion(600.5, "600.5 after range rose");
+
+    // back to back in range 1, codes of vdd / 1024
+    expect_conversion(0.25, "0.25 in range 1");
+    expect_conversion(1023.75, "1023.75 in range 1");
+    expect_conversion(511.75, "511.75 in range 1");
+    expect_conversion(512.25, "512.25 in range 1");
+    expect_conversion(160.5, "160.5 in range 1");
+    vdd = 1.7;
+    expect_conversion(863.5, "863.5 in range 1 at 1.7 V");
+    vdd = 1.9;
+    expect_conversion(863.5, "863.5 in range 1 at 1.9 V");
+    vdd = 1.8;
+
+    // range change before bit 0 is taken, so the conversion ends without done
+    vin = 250.5 * 1.8 / 1024.0;
+    for (int k = 1; k <= 14; k++)
+      next_edge();
+    range = 1'b0;
+    next_edge();
+    next_edge();
+    check_idle("range change before bit 0, edge 0");
+    expect_conversion(250.5, "250.5 after range fell");
+
+    // range change after bit 0 is taken, so done comes and the next conversion is abandoned
+    vin = 260.5 * 1.5 / 1024.0;
+    for (int k = 1; k <= 15; k++)
+      next_edge();
+    range = 1'b1;
+    next_edge();
+    check(done === 1'b1 && data === 10'd260, "done after range rose past bit 0");
+    held = 10'd260;
+    next_edge();
+    check_idle("range change abandons the next conversion at its edge 1");
+    range = 1'b0;
+    next_edge();
+    next_edge();
+    check_idle("range fell again, abandoned at edge 2");
+    expect_conversion(270.5, "270.5 after range fell again");
+
+    // back to back in range 0
+    expect_conversion(0.25, "0.25 in range 0");
+    expect_conversion(1023.75, "1023.75 in range 0");
+    expect_conversion(511.75, "511.75 in range 0");
+
+    // range changed while powered down, then the first conversion in the new range
+    vin = 128.5 * 1.8 / 1024.0;
+    for (int k = 1; k <= 5; k++)
+      next_edge();
+    pd = 1'b1;
+    next_clock();
+    range = 1'b1;
+    next_clock();
+    pd = 1'b0;
+    wake_up("range changed while powered down");
+    expect_conversion(128.5, "128.5 in range 1 after power-down");
 
     $display("failures = %0d", failures);
     $finish;

@@ -16,10 +16,13 @@ module imasar_model_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic       start = 1'b1;
+  logic       range = 1'b0;
   real        vin;
   real        vrefh;
   real        vrefl;
+  real        vdd;
   logic [9:0] data;
   logic       done;
 
@@ -38,6 +41,7 @@ module imasar_model_tb;
   real      sine_amplitude;
   real      sine_frequency;
   real      sine_rate;
+  real      range_value;
 
   int codes [];
   int recorded = 0;
@@ -47,10 +51,13 @@ module imasar_model_tb;
   imasar_model dut (
     .clk(clk),
     .rst_n(rst_n),
+    .pd(pd),
     .start(start),
+    .range(range),
     .vin(vin),
     .vrefh(vrefh),
     .vrefl(vrefl),
+    .vdd(vdd),
     .data(data),
     .done(done)
   );
@@ -85,10 +92,17 @@ module imasar_model_tb;
       fail("no +mode= given");
     vrefh = 1.5;
     vrefl = 0.0;
+    vdd = 1.8;
+    range_value = 0.0;
     vin_step_ns = 10.0;
     void'($value$plusargs("vrefh=%f", vrefh));
     void'($value$plusargs("vrefl=%f", vrefl));
+    void'($value$plusargs("vdd=%f", vdd));
+    void'($value$plusargs("range=%f", range_value));
     void'($value$plusargs("vin_step_ns=%f", vin_step_ns));
+    if (range_value != 0.0 && range_value != 1.0)
+      fail($sformatf("+range=%g is neither 0 nor 1", range_value));
+    range = range_value == 1.0;
 
     if (mode_name == "dc") begin
       mode = DC;

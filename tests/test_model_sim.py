@@ -50,6 +50,20 @@ def test_taps_scale_with_the_reference(image, tmp_path):
     assert list(codes) == [300, 300]
 
 
+@pytest.mark.parametrize("vdd", [1.7, 1.8, 1.9])
+def test_range_one_codes_follow_vdd(image, tmp_path, vdd):
+    params = params_file(tmp_path)
+    for code in (0, 300, 511, 512, 1023):
+        codes = model_sim.run(image, params, tmp_path / "codes.txt", "dc", 2, vin=(code + 0.25) * vdd / 1024,
+                              range=1, vdd=vdd)
+        assert list(codes) == [code, code], (vdd, code)
+
+
+def test_range_zero_ignores_vdd(image, tmp_path):
+    params = params_file(tmp_path)
+    assert list(dc_codes(image, tmp_path, params, 700.25, range=0, vdd=1.7)) == [700, 700]
+
+
 # analog terms
 
 @pytest.mark.parametrize("offset_lsb, code", [(2, 98), (-2, 102)])
@@ -136,6 +150,11 @@ def test_bad_parameter_file_fails(image, tmp_path, case):
     with pytest.raises(model_sim.ModelSimError):
         dc_codes(image, tmp_path, os.path.join(CASES, f"model_params_{case}.txt"), 100.25)
     assert not (tmp_path / "codes.txt").exists() or (tmp_path / "codes.txt").read_text() == ""
+
+
+def test_range_other_than_zero_or_one_fails(image, tmp_path):
+    with pytest.raises(model_sim.ModelSimError, match="neither 0 nor 1"):
+        dc_codes(image, tmp_path, params_file(tmp_path), 100.25, range=0.5)
 
 
 def test_missing_parameter_file_fails(image, tmp_path):
