@@ -60,11 +60,13 @@ xbuf_code1 code1_drive 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xbuf_code0 code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 
 * estimated pin loads of the gate netlist, sums of the liberty input capacitances at tt
-* clk_sar: 28 flip-flop clocks, rst_n: 28 resets and sets, start: 9 gate inputs, comp: 7 gate inputs
-cpin_clk_sar clk_sar 0 50.0f
-cpin_rst_n rst_n 0 100.3f
-cpin_start start 0 18.6f
-cpin_comp comp 0 17.2f
+* clk_sar: 33 clock pins, rst_n: 13 pins, pd: 4, start: 4, range: 2, comp: 10 gate inputs
+cpin_clk_sar clk_sar 0 59.0f
+cpin_rst_n rst_n 0 40.5f
+cpin_pd pd 0 9.1f
+cpin_start start 0 8.6f
+cpin_range range 0 3.5f
+cpin_comp comp 0 23.9f
 
 * output loads
 cdone done 0 10f
