@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS := 0.0754395,0.2819824,0.4680176,0.6569824,0.7492676,0.8913574,1.1242676,1.4245605
 
-.PHONY: all packages sar layout convert model flow test pytest logic signoff runs edges crossings bootstrap cost clean
+.PHONY: all packages sar layout convert model flow test pytest logic signoff runs edges crossings bootstrap modes cost clean
 
 all: convert
 
@@ -118,7 +118,7 @@ crossings: sar
 	$(PYTHON) scripts/convert_table.py build/signoff/imasar_runs.sim.convert/spec
 
 # the bootstrapped switches: empty boost capacitors at the first conversion, a conversion after 1 ms of
-# idle at ff_hot, two conversions back to back, terminal voltages, and the reset injection
+# idle at ff_hot, two conversions back to back, terminal voltages up to vin = vdd, and the reset injection
 BOOT_INPUTS := 0.0754395,1.4245605
 BOOT_HIGH := 1.4245605
 BOOT_RUNS := build/signoff/imasar_runs.sim
@@ -131,6 +131,7 @@ bootstrap: sar layout $(BOOT_DECKS)
 	  $(SIGNOFF) sim runs/imasar_runs.toml convert_idle --corner ff_hot --at vin=$(BOOT_HIGH) $$state
 	$(SIGNOFF) sim runs/imasar_runs.toml convert_pair --corner ss_cold --at vin=$(BOOT_HIGH)
 	$(SIGNOFF) sim runs/imasar_runs.toml bootstrap_stress --corner ff_hot,ss_cold --at vinput=0,0.98,1.5
+	$(SIGNOFF) sim runs/imasar_runs.toml bootstrap_stress --corner ff_hot,ss_cold --at input_at_vdd=1
 	$(SIGNOFF) sim runs/imasar_runs.toml reset_injection --corner tt,ss_cold,ff_hot
 
 # the tops at t = 0 and each gate's boost at the first fall of sample, in every deck below
@@ -169,6 +170,13 @@ build/bootstrap/convert_pair.sp: benches/convert.sp
 	  -e '/^\.param vin=/a .param vin_next=0.0754395' \
 	  -e 's/^vvin vin_src 0 {vin}$$/vvin vin_src 0 pwl(0 {vin} 3.9u {vin} 3.901u {vin_next})/' \
 	  $(BOOT_CHECKS) -e 's/^tran 2n $$&stop$$/tran 2n 8.3u/' $< > $@
+
+# the string feeds and power-down outside ci: one-device runs of the feeds, range changes each way,
+# and the idle current at ff, 1.7 v, 85 c
+modes: sar layout
+	$(SIGNOFF) sim runs/imasar_runs.toml feed_devices --corner ss_cold,ss_hot,ff_hot
+	$(SIGNOFF) sim runs/imasar_runs.toml feed_switch --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim runs/imasar_runs.toml idle --corner ff_low_hot --at range=0,1
 
 # cost of one conversion at tt: ngspice's own account of time points, iterations and time
 COST_INPUT := 0.6569824

@@ -16,7 +16,8 @@ vlsb lsb 0 0
 * follows it, as it leaves the sar's flip-flop, so rst falls at this corner's own delay. track closes
 * the boosted switches from 100 ns. the latch has a clock of its own, so the delay cells switch once
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-xlclk clk 0 0 vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
+* the latch's clock through the clock gate, as in the core
+xlclk clk vdd 0 0 vdd vdd lclk sky130_fd_sc_hd__dlclkp_1
 vedge edge 0 pwl(0 0 250n 0 251n {vdd})
 vtrack_on track_on 0 pwl(0 0 100n 0 101n {vdd})
 xsample clk_sar 0 0 vdd vdd sample sky130_fd_sc_hd__inv_1

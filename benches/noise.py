@@ -92,7 +92,7 @@ def attenuation(parasitic, array_weight=MSB_UNITS / ALL_UNITS):
     return 1 / (1 / array_weight + parasitic / (MSB_UNITS * UNIT_CAP))
 
 
-def estimate(folder, vrefh, temp):
+def estimate(folder, vrefh, temp, vdd=None):
     folder = Path(folder)
     preamp = read_table(folder / "noise_preamp.txt", 4)
     latch = read_table(folder / "noise_latch.txt", 2)
@@ -129,12 +129,14 @@ def estimate(folder, vrefh, temp):
         "input_noise_uv": vin * 1e6,
         "input_noise_lsb": vin / lsb,
         "resistor_noise_ratio": resistor_ratio,
+        # range 1 spans vdd, so the same noise is a smaller part of its lsb
+        **({"input_noise_range1_lsb": vin / (vdd / 1024)} if vdd else {}),
     }
 
 
-def main(folder, vrefh, temp):
+def main(folder, vrefh, temp, vdd=None):
     try:
-        figures = estimate(folder, vrefh, temp)
+        figures = estimate(folder, vrefh, temp, vdd)
     except DataError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -153,7 +155,8 @@ if __name__ == "__main__":
         folder = os.environ["SIGNOFF_DIR"]
         vrefh = float(os.environ["SIGNOFF_VREFH"])
         temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"noise: no usable run environment ({error})", file=sys.stderr)
         sys.exit(1)
-    sys.exit(main(folder, vrefh, temp))
+    sys.exit(main(folder, vrefh, temp, vdd))

@@ -136,10 +136,13 @@ Offset of 4 LSB from the boosted reset switches
    With two 4 um reset switches, each with its own driver, the first conversion at tt read 444 for 448. When the boosted switches open, their channel charge splits between vcom and the array, and the two sides of the array reach AC ground through unequal impedances: pm through the input switch and 1.2 kOhm, pr directly on vrefl. Vx dipped by 70 mV and vxr by 25 mV at the instant (ss_cold), and the held difference was 4.6 mV. The reset switches are now 1.5 um on one shared driver, and each driver releases its bottom plate two inverter delays after its phase falls, so that no current runs from vcom to vss through the driver while the switches open. Run lag then reads the held difference at vin = vmsb as 0.1 to 0.4 LSB at every corner, and convert gives the ideal code at tt, ss_cold and ff_hot for the inputs tried.
 
 Kit junction models in a transient
-   The kit's parasitic diode subcircuits for the isolated p-well (sky130_fd_pr__model__parasitic__diode_pw2dn) and the deep n-well (diode_ps2dn) carried 6 uA at 0.8 V of reverse bias in a transient at ss_cold, and 1.4 uA at 85 C, while an operating point gave none. One of them also stalled the solver ("Timestep too small") where its node reached its cathode's voltage. The wells' junctions are therefore given as capacitance from the kit's cj and cjsw at the drawn areas, and their leakage, below a picoampere from the kit's js, is left out.
+   The first form of this note said that the kit's parasitic diode subcircuits for the isolated p-well (sky130_fd_pr__model__parasitic__diode_pw2dn) and the deep n-well (diode_ps2dn) carried microamperes at 0.8 V of reverse bias. That reading came from instances with the anode on the n side, which were forward biased. Reverse biased, as the kit's models are included by signoff, they leak picoamperes (runs junction_pw2dn and junction_ps2dn at ff_hot: pw2dn of 100 um2 and 40 um at 0.8 V 2.64 pA, of 48 um2 and 28 um at 1.9 V 2.89 pA, ps2dn of 150 um2 at 2.5 V 46.0 pA, of 80 um2 and 36 um at 3.8 V 40.6 pA, the same in an operating point and a transient). Their model gives a series resistance of 900e-12 Ohm over the area in um2, about 2e-11 Ohm, and with them in the bootstrap the transient fails. On the middle node, which the discharge stack drives through its channels, bootstrap_stress stopped with "Timestep too small" at about 202 ns at ff_hot and ss_cold. With the kit diodes on the bottom plate and the top alone, run lag gave lags of -0.86 to 3.6 ns and static errors of 1.0 to 2.4 LSB that jump from level to level, where the same design with capacitors gives 1.36 to 2.45 ns and at most 0.0021 LSB, which is a numerical failure and no circuit effect. The wells therefore stay as capacitance from the kit's cj and cjsw at the estimated well sizes (the cell is not drawn yet), and their leakage, picoamperes, is left out. This stands in ``signoff/pending``.
 
 Terminal voltages above 1.95 V
    With the deep n-well on vdd, the bottom plate's p-well dipped about 0.14 V below vss when the switch opened and reached 2.04 V from the deep n-well at ff_hot, and with the middle node's p-well under the boosted n-well that junction reached 2.45 V. The bottom plate's p-well now sits in a deep n-well joined to the boosted n-well on top, so it is never more than vdd below it, and the middle node has a deep n-well of its own on vdd. Run bootstrap_stress then gives at most 1.911 V between any two terminals of any device at ff_hot and 1.724 V at ss_cold, at vin = 0, 0.98 and 1.5 V. Only the boosted well's junction to the substrate is above, 2.46 to 3.02 V, which the plan allows.
+
+Input switch over 1.95 V at vin = vdd
+   With vin at vdd, the top of range 1, bootstrap_stress at ff_hot gave 2.009 V between vin and the input switch's body as smp rose (1.840 V at ss_cold). The driver let go of its bottom plate two inverters after its phase, before its own pass device conducted, so the capacitor fed the rising gate with its bottom plate floating and the body fell to -0.13 V, while the gate's edge kicked vin about 30 mV above vdd through the switch's overlap capacitance and the 1 kOhm source. The bottom plate is now released four inverters after the phase, its pull-down is 8 um and the pfet that lifts the gate 2 um, so the gate rises more slowly and the bottom plate is held until the switch conducts. Run bootstrap_stress then gives 1.938 V at ff_hot and 1.759 V at ss_cold at vin = vdd, and 1.911 V and 1.724 V at 0, 0.98 and 1.5 V, with the body no lower than -0.020 V and the gates' droop at most 0.063 mV. Run lag is unchanged (1.709, 2.090 and 1.356 ns at tt, ss_cold and ff_hot, spread at most 0.032 ns).
 
 Gate droop at ff_hot
    The boosted gates drooped by 146 to 182 mV over a 1.25 us sampling phase at ff_hot, through the subthreshold current of the 0.15 um devices that hold top and the gate off: the pfet that charges top from vdd, the pfet that lifts the pass gate's control, and the nfet above the discharge stack. These three now have 0.5 um channels, and run bootstrap_stress gives a droop of at most 0.06 mV at ff_hot and 0.02 mV at ss_cold.

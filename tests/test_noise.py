@@ -147,3 +147,15 @@ def test_script_without_run_environment_fails():
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "noise.py")], env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_range_1_refers_the_noise_to_vdd(capsys):
+    noise.main(FLAT, 1.5, 27, 1.7)
+    values = figures(capsys.readouterr().out)
+    assert values["input_noise_range1_lsb"] == pytest.approx(values["input_noise_uv"] * 1e-6 / (1.7 / 1024), rel=1e-4)
+    assert values["input_noise_range1_lsb"] == pytest.approx(values["input_noise_lsb"] * 1.5 / 1.7, rel=1e-4)
+
+
+def test_range_1_figure_needs_vdd(capsys):
+    noise.main(FLAT, 1.5, 27)
+    assert "input_noise_range1_lsb" not in figures(capsys.readouterr().out)
