@@ -44,13 +44,13 @@ Ports
      - 1.7 to 1.9 V, ground
    * - vrefh, vrefl
      - input
-     - 1.5 V and 0 V reference. The two strings draw about 130 uA from vrefh.
+     - 1.5 V and 0 V reference. In range 0 the two strings draw about 130 uA from vrefh, in range 1 about 160 uA from vdd.
    * - vcom
      - input
      - 0.9 V for the reset of vx and vxr. It carries no DC current, only the charge that lifts the reset switches' bootstrap at each sampling.
    * - vin
      - input
-     - 0 to 1.5 V
+     - 0 to 1.5 V in range 0, 0 to vdd in range 1
    * - clk
      - input
      - 4 MHz, 50 % duty
@@ -60,6 +60,12 @@ Ports
    * - start
      - input
      - conversions run back to back while high
+   * - range
+     - input
+     - full scale: 0 for vrefh (1.5 V), 1 for vdd, where a code is floor(1024 vin / vdd). Static, changed while start is low
+   * - pd
+     - input
+     - power-down, active high, asynchronous
    * - data[9:0]
      - output
      - result, valid from the clk_sar edge that raises done
@@ -98,6 +104,9 @@ Operating conditions
    * - rst_n, start
      - change at the falling edge of clk
      - the flow's timing assumes this (see Timing)
+   * - range, pd
+     - asynchronous
+     - see Power-down and Input ranges
 
 Timing
 ------
@@ -120,6 +129,16 @@ A conversion is 16 clocks. The SAR registers are clocked by clk_sar, which is cl
      - Bits 9 to 0 are taken from the comparator. code[9:5] drives the MSB tree and code[4:0] the LSB tree.
 
 Reset, and start held low, put the converter in its idle state with done low: Vx and vxr are held at vcom by small transmission gates, the input switch is open, the boost capacitors charge, and the MSB plate rests on the tap of code 512. The input switch closes only in the sampling steps of a conversion, so the first conversion after reset, or after any time in idle, samples with full boost. In a first conversion after start rises sampling lasts four clocks, from edge 1 to edge 5. The first done after reset comes at the edge 0 that follows one whole conversion, 16 clocks after reset is released with start high. start falling in mid-conversion abandons that conversion without a done. The SAR logic's flow (below) assumes that rst_n and start change at the falling edge of clk. A source that drives them from the rising edge of clk would race clk_sar.
+
+Input ranges
+------------
+
+range selects the voltage across both strings. In range 0 each string hangs from vrefh through a pfet feed, and in range 1 from vdd through a second feed, so the converter becomes ratiometric to the supply with an LSB of vdd/1024 (1.66 to 1.86 mV). Both strings always carry the same voltage, so the boundary between MSB segments is as exact in either range. The feed that is not chosen is off, and the change from one feed to the other is break-before-make: the feed turning off stops conducting before the other turns on, about 30 to 43 ns after range changes. range is registered on every clk_sar edge, and a conversion during which range changes is abandoned without done and begins again with sampling, so no result mixes the two ranges. A change after edge 15 lets that conversion's done through, because all its bits were taken before the change.
+
+Power-down
+----------
+
+pd forces the converter into its idle state at once, as rst_n does, except that data keeps the last result. It opens the footers at the bottom of both strings, so the strings float up to their feeds and draw nothing, turns off the preamp's bias, and stops lclk and clk_sar in a kit clock-gate cell, so the latch, the delay cells and the logic draw nothing while clk runs. A conversion interrupted by pd gives no done. The gate takes pd only while clk is low, and the SAR leaves its idle state through a two-flip-flop synchroniser on clk_sar, so after pd falls with start high the first two clk_sar edges stay idle, sampling runs from the third to the sixth, and the first done comes at the 18th clk_sar edge after pd falls. The strings, the preamp's bias and the boost capacitors, which charge in the idle state, are settled by then. pd rising within a flip-flop's setup time of an edge 0 can cut done short and leave data mixed, so data is valid only after a done that lasted a whole clock.
 
 Performance
 -----------
