@@ -194,6 +194,27 @@ Rows
 Cost
    A conversion with the feeds, the clock gate and the preamp's pd devices must cost no more than one without them (93 CPU-seconds at tt with eight side by side), and the new rows land only after a side-by-side ``rusage all`` of the same input shows it (``make cost``). A rise is traced through the time points, the rejected points, the iterations a point and the node that limits the step, and fixed where it arises. The range-1 rows add 9 conversions (about 14 CPU-minutes), the idle rows four transients of about 1 us after the clocks stop, and the wake rows two conversions: about 22 CPU-minutes, about 11 minutes on two cores. The tree fault moves from the model's DNL (20 model samples, 923 s in series) to a row of its own on the settling of pm after an MSB step, read at the strobe at every corner within 0.25 LSB, which runs the model's settling deck alone with nominal devices (about 20 s a corner).
 
+Feed drivers of kit cells
+   The first feed cell drove each pfet through a kit nand2, a buf_4 and two delay cells, and the footer through an inverter, nine kit cells a feed. With them, the clock gate and the preamp's pd devices in, one conversion at tt at 0.6569824 V had 5659 circuit equations against 4776, 10485 accepted and 3892 rejected time points against 10287 and 3791, and 53311 Newton iterations against 51321 (``make cost``). The kit cells' transistors and internal nodes, evaluated at every time point though they never switch in a conversion, were most of the rise. The break-before-make is now two nands of the cell's own transistors, with strong pull-ups and weak pull-downs, so that a feed turns off in a few ns and on over about 40 ns once the other gate has passed the nand's raised threshold, and the footer has an inverter of its own: 15 devices a feed. Run feed_switch gives at most 0.10 mA and 0.20 pC from vdd into vrefh through both feeds at a change to range 1 (ss_cold), and 0.004 mA and 0.002 pC back, besides the 2.8 to 4.3 pC that the range-0 feed's gate couples into vrefh through its overlap as it rises.
+
+Clock gate's own time points
+   With the feeds on their own devices, the clock gate alone still added about 230 accepted and 90 rejected time points and 2,500 iterations a conversion, against a copy without it (10514 and 3885 points with it, 10234 and 3786 without, side by side on one input). Its latch and output switch at every clk edge. The gate's output edges are as sharp as a buffer's, so it now drives the latch's clock inverter and the delay chain directly and the clkbuf_4 that sharpened the bench's 1 ns clock is gone, and the convert bench drives data and done, which go to the bench alone, from the co-simulated logic's bridges without kit buffers. Side by side with the landed design on one input at tt (0.6569824 V), a conversion then takes 10226 accepted and 3794 rejected time points against 10287 and 3791, 51960 iterations against 51321, and 137.6 s of analysis against 136.9 s, with 4829 circuit equations against 4776. The cost per conversion is the same within the spread of repeated runs (136.9 to 174.2 s for the same landed deck under different loads).
+
+Offset deck without its latch clock
+   After the clock generator's clkbuf_4 was dropped, no cell used that kit cell, so signoff's netlist lacked it and the model's offset deck, which clocked its latch through one, stopped with "unknown subckt". The deck now clocks its latch through the kit's clock-gate cell held open, as the core does.
+
+Set and clear in one flip-flop
+   The pd synchroniser needs a flip-flop that pd sets and rst_n clears. Yosys's slang reader refuses one ("multiple asynchronous loads unsupported"), and a single asynchronous load mapped onto the kit's set-and-clear flip-flop missed a change of pd while rst_n was low in RTL simulation, including time zero of the co-simulation. The SAR is now read by Yosys's own SystemVerilog reader, with a true set and clear process whose clear is written rst_n or pd, so that simulation and gates agree in every order.
+
+Range compared before it was registered
+   Comparing the range input itself with its value at the last edge fed an asynchronous input into every state flip-flop, so a change near an edge could split the state and give a done whose result mixed the two ranges. range is now registered twice and the two registered copies are compared, with a flag that skips the comparison at the first edge after reset or pd.
+
+Tie cell in the gate netlist
+   The RTL's new constants brought a tie cell, whose unused output the synthesis leaves out of the netlist, and the netlist writer failed on its missing port. The writer now knows the tie cells' outputs.
+
+Power-down from time zero in the co-simulation
+   A pd held high from time 0 set the synchroniser in the co-simulated logic only through the order of events at time zero. The wrapper holds pd low for the first 1 ps, so that it has a definite rising edge, as rst_n has its power-on pulse.
+
 Runs outside CI
 ---------------
 
