@@ -418,6 +418,7 @@ def summary(params):
         "weight_msb": weight,
         "weight_ratio": params["weight_lsb"][0] / weight,
         "comparator_offset_lsb": params["offset"][0] / weight / lsb,
+        "offset_static_lsb": transition(params, 1) / lsb - 1,
         "settle_msb_worst": settle_msb,
         "settle_msb_bit9": params["settle_msb"][9],
         "settle_msb_bit8": params["settle_msb"][8],

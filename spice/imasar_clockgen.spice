@@ -42,11 +42,11 @@ xt3_4 t3_3 vss vss vdd vdd t3_4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xt3_5 t3_4 vss vss vdd vdd t3 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * non-overlapping phases
-* rst holds vx in idle too, and falls first at the end of sampling, so it sets the sampling instant.
-* boost drives the bootstrapped reset switches only while sampling, and falls with rst. the input
-* switch follows track, so it stays open in idle while its capacitor charges, and cnv keeps the msb
-* tap on pm then
-xrstb sample s1 vss vss vdd vdd rst_b sky130_fd_sc_hd__nand2_2
+* rst holds vx in idle and hands it to boost once t2 has risen, so the bootstrapped reset pair alone
+* sets the sampling instant when boost falls with sample. the input switch follows track, so it stays
+* open in idle while its capacitor charges, and cnv keeps the msb tap on pm then
+xt2b t2 vss vss vdd vdd t2_b sky130_fd_sc_hd__inv_1
+xrstb sample s1 t2_b vss vss vdd vdd rst_b sky130_fd_sc_hd__nand3_2
 xrst rst_b vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
 xboostb sample s1 t1 vss vss vdd vdd boost_b sky130_fd_sc_hd__nand3_2
 xboost boost_b vss vss vdd vdd boost sky130_fd_sc_hd__inv_4

@@ -59,14 +59,24 @@ xnlsb lsb cnv pl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xplsb lsb cnv_b pl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset of vx and vxr, two identical pairs of switches so that their injection is common mode
-* bootstrapped from one driver while sampling: about 800 ohm, which carries the array's tracking
-* current. 1.5 um keeps their channel charge small, because the two sides of the array reach ac ground
-* through unequal impedances when they open
+* bootstrapped from one driver while sampling, and alone in setting the sampling instant. 1 um (about
+* 1.2 kohm) carries the array's tracking current within the lag budget. the two sides of the array reach
+* ac ground through unequal impedances when these open (pm through the input switch, pr on vrefl), so
+* part of their channel charge lands as a difference, 0.09 mv at 1.5 um and 0.04 mv at 1 um at tt
 xbrst vcom grst brst boost boost_b vdd vss imasar_bootstrap
-xnbrx vcom grst vx brst sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnbrr vcom grst vxr brst sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnbrx vcom grst vx brst sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbrr vcom grst vxr brst sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transmission gates hold vx and vxr at vcom in idle, while the boost capacitors charge
+* vcom decoupling, 3.9 pf
+* without it the reset switches' channel charge pulled the 1 kohm vcom node 0.3 v down while they
+* opened, and vx, slower to follow through pm, kept 0.2 mv of it against vxr
+xcvcom0 vcom vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcom1 vcom vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcom2 vcom vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcom3 vcom vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* transmission gates hold vx and vxr at vcom in idle, while the boost capacitors charge, and open once
+* boost has taken over, so that their channel charge is gone from vx and vxr before the sampling instant
 * nfet 4 um: about 80 kohm at vcom, ss_cold, enough to hold a node that only leaks
 * pfet 4 um / 1 um: at ff, 1.7 v, 85 c with vx 70 mv below vdd a 0.15 um pfet leaks 2.5 na (5 lsb over a
 * conversion), the long one leaves 7 pa on vx, mostly junction, against 6 pa on vxr
