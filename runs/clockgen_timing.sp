@@ -26,8 +26,8 @@ clclk lclk 0 20f
 .meas tran td_fall trig v(clk) val='vdd/2' fall=1 targ v(clk_sar) val='vdd/2' fall=1
 .meas tran gap_cnv_rst trig v(cnv) val='vdd/2' fall=1 targ v(rst) val='vdd/2' rise=1
 .meas tran gap_rst_smp trig v(rst) val='vdd/2' rise=1 targ v(smp) val='vdd/2' rise=1
-.meas tran gap_rst_smp_off trig v(rst) val='vdd/2' fall=1 targ v(smp) val='vdd/2' fall=1
+.meas tran gap_boost_smp_off trig v(boost) val='vdd/2' fall=1 targ v(smp) val='vdd/2' fall=1
 .meas tran gap_cnv_boost trig v(cnv) val='vdd/2' fall=1 targ v(boost) val='vdd/2' rise=1
-.meas tran skew_boost_rst_off trig v(rst) val='vdd/2' fall=1 targ v(boost) val='vdd/2' fall=1
+.meas tran overlap_boost_rst trig v(boost) val='vdd/2' rise=1 targ v(rst) val='vdd/2' fall=1
 .meas tran gap_smp_cnv trig v(smp) val='vdd/2' fall=1 targ v(cnv) val='vdd/2' rise=1
 .end

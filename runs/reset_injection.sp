@@ -10,7 +10,7 @@ vlsb lsb 0 0
 vvcom vcom_src 0 {vcom}
 rvcom vcom_src vcom 1k
 
-* the switches track from 20 ns and sample falls at 100 ns: rst opens, then smp, then cnv returns pm
+* the switches track from 20 ns and sample falls at 100 ns: boost opens, then smp, then cnv returns pm
 * to the same voltage
 vclk clk 0 0
 vsmp sample_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
