@@ -21,7 +21,7 @@ MSB_STEP_V = -0.02
 MSB_STEP_TOLERANCE_V = 1e-3
 SLOPE_SPAN_S = 10e-9
 SLOPE_TOLERANCE = 0.02
-NAMES = ["v(vin_src)", "v(sample)", "v(rst)", "v(vx)", "v(vxr)", "v(pm)", "v(msb)"]
+NAMES = ["v(vin_src)", "v(sample)", "v(boost)", "v(vx)", "v(vxr)", "v(pm)", "v(msb)"]
 
 
 def falling_edge(time, signal, level, after):
@@ -43,9 +43,9 @@ def samplings(table):
     rows = []
     for index in range(2 * len(LEVELS)):
         fall = FIRST_FALL_S + index * PERIOD_S
-        instant = falling_edge(time, table["v(rst)"], vdd / 2, fall - 20e-9)
+        instant = falling_edge(time, table["v(boost)"], vdd / 2, fall - 20e-9)
         if instant > fall + 20e-9:
-            raise DataError(f"rst falls {instant - fall:.3g} s after sample at sampling {index}")
+            raise DataError(f"boost falls {instant - fall:.3g} s after sample at sampling {index}")
         if fall + STEP_READ_S > time[-1]:
             raise DataError(f"the run ends before sampling {index} is read")
         # the ramp's own slope at the instant, so that a swapped or slower ramp fails

@@ -40,16 +40,18 @@ vvin vin_src 0 pwl(0 0.0115
 + 7.55u 1.4885 7.73u 1.3823
 + )
 rvin vin_src vin 1k
-* phases through the clock generator's output cells: rst and boost fall together at 0.5 us + n 0.8 us,
-* smp 3 ns and cnv 6 ns later, and cnv falls 2 ns ahead of the others. the clock generator's own delay
-* chains cost six times this deck's run and set no figure here
-vrst_in rst_in 0 pulse(0 {vdd} 0.202u 1n 1n 297n 0.8u)
+* phases through the clock generator's output cells: boost falls at 0.5 us + n 0.8 us, smp 3 ns and cnv
+* 6 ns later, and cnv falls 2 ns ahead of the others. rst holds vx and vxr for the first 3 ns of each
+* sampling and hands them to boost, as the clock generator does, so boost's fall is the sampling instant.
+* the clock generator's own delay chains cost six times this deck's run and set no figure here
+vboost_in boost_in 0 pulse(0 {vdd} 0.202u 1n 1n 297n 0.8u)
+vrst_in rst_in 0 pulse(0 {vdd} 0.202u 1n 1n 3n 0.8u)
 vsmp_in smp_in 0 pulse(0 {vdd} 0.204u 1n 1n 298n 0.8u)
 vcnv_off cnv_off 0 pulse(0 {vdd} 0.2u 1n 1n 305n 0.8u)
-xsample rst_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xsample boost_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xrst_b rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_4
 xrst rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4
-xboost_b rst_in 0 0 vdd vdd boost_b sky130_fd_sc_hd__inv_4
+xboost_b boost_in 0 0 vdd vdd boost_b sky130_fd_sc_hd__inv_4
 xboost boost_b 0 0 vdd vdd boost sky130_fd_sc_hd__inv_4
 xsmp_b smp_in 0 0 vdd vdd smp_b sky130_fd_sc_hd__inv_4
 xsmp smp_b 0 0 vdd vdd smp sky130_fd_sc_hd__inv_4
@@ -67,11 +69,11 @@ cpn pn 0 10f
 
 .control
 set num_threads=1
-save vin_src sample rst vx vxr pm msb
+save vin_src sample boost vx vxr pm msb
 tran 2n 8.2u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata lag.txt v(vin_src) v(sample) v(rst) v(vx) v(vxr) v(pm) v(msb)
+wrdata lag.txt v(vin_src) v(sample) v(boost) v(vx) v(vxr) v(pm) v(msb)
 .endc
 .end

@@ -32,7 +32,7 @@ def synthetic(lags=LAGS, weight=WEIGHT, weights=None, falling_weights=None, erro
               stop=STOP, msb_step=MSB_STEP, stuck=None):
     """A lag.sp run whose held vx - vxr trails each ramp by lags[level] and whose pm trails vin_src.
 
-    Each ramp crosses its level at the nominal fall and rst falls RST_DELAY later, so that the
+    Each ramp crosses its level at the nominal fall and boost falls RST_DELAY later, so that the
     input differs by 7 mV between the two samplings of a level. msb sits at the level in each hold
     and steps by msb_step from 200 ns to 450 ns after the fall, and the held charge follows it with
     the level's weight, or with falling_weights[level] in a falling sampling. errors[level] adds a static error to the sampled value, and stuck holds
@@ -56,7 +56,7 @@ def synthetic(lags=LAGS, weight=WEIGHT, weights=None, falling_weights=None, erro
         instant = fall + (late if late and index == 3 else RST_DELAY)
         sign = 1 if (index % 2 == 0) != falling_first else -1
 
-        # sample and rst high for 300 ns, rst crossing vdd/2 at the instant
+        # sample and boost high for 300 ns, boost crossing vdd/2 at the instant
         sample += np.interp(time, [fall - 301e-9, fall - 300e-9, fall - 1e-9, fall], [0, VDD, VDD, 0], 0, 0)
         rst += np.interp(time, [fall - 301e-9, fall - 300e-9, instant - 1e-9, instant + 1e-9], [0, VDD, VDD, 0], 0, 0)
 
@@ -82,7 +82,7 @@ def synthetic(lags=LAGS, weight=WEIGHT, weights=None, falling_weights=None, erro
 
     table["v(vin_src)"] = vin_src
     table["v(sample)"] = sample
-    table["v(rst)"] = np.full_like(time, VDD) if rst_high else rst
+    table["v(boost)"] = np.full_like(time, VDD) if rst_high else rst
     table["v(vx)"] = vxr + held
     table["v(vxr)"] = vxr
     table["v(pm)"] = pm
