@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +143,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A boost capacitor charged only while the converter is not sampling is empty at the first conversion after reset, because reset and start low held the sampling state: the input switch's gate sits at vin and pm never follows it. After 1 ms of idle at ff_hot leakage drains it. If power-down held the SAR through its synchronous path while it stopped clk_sar, a conversion frozen at bit 4 with vin = 1.5 V would leave Vx near -0.37 V.
      - critical
      - The idle state is rst on, input switch open and capacitors charging, so the input switch closes only in a conversion's sampling steps. The SAR's output track is high only then, and the clock generator gives smp and the reset switches' boost from it. Power-down forces the idle state asynchronously and an interrupted conversion gives no done.
-     - The logic bench around the model and the reset test check track in every case (low in reset and idle, never high when sample is low). ``make bootstrap``: convert with both capacitors at 0 V at tt and ss_cold, and convert at ff_hot from the state that a 1 ms idle run of the switch cell leaves. The power-down cases (a logic case with pd raised at clock 10, the rows after pd falls) come with the modes.
-     - done, power-down open
+     - The logic bench around the model and the reset test check track in every case (low in reset and idle, never high when sample is low). ``make bootstrap``: convert with both capacitors at 0 V at tt and ss_cold, and convert at ff_hot from the state that a 1 ms idle run of the switch cell leaves. The logic bench's case with pd raised at clock 10 and released, and the row wake_code_error at ss_cold and ff_hot (the first conversion after pd falls, pd high from the start).
+     - done
    * - R21
      - While tracking, the array's current flows through the Vx reset NMOS, about 20 kOhm at vcom at ss_cold, so the held charge lags vin by about 17 ns more than pm, and its exponential law adds a second harmonic. The first release read the lag as pm behind vin, so the model printed an SNDR that the held charge would not reach.
      - major
@@ -161,14 +161,14 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - An off PMOS feed of about 1.5 mm leaks about 10 uA from the two strings at ff, 1.7 V, 85 C in power-down, against 5 uA.
      - major
      - Power-down by an NMOS footer at the vrefl end of each string.
-     - The idle rows in both ranges and the one-device runs of the feed, with the modes.
-     - open (modes)
+     - The rows idle_current_typical and idle_current_hot in both ranges, run idle at ff, 1.7 V, 85 C (``make modes``), and run feed_devices.
+     - done
    * - R24
      - In the usual bootstrap the discharge stack's middle node sits at vdd - Vth, so one device carries vin + Vth (2.15 V at vin = 1.5 V), and NMOS devices on boosted nodes see 3.4 V to the substrate.
      - major
      - The stack's middle node is held at vdd while sampling, NMOS devices on boosted nodes sit in isolated p-wells, and only the boosted well's junction to the substrate may exceed 1.95 V.
-     - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. The range-1 input vin = vdd comes with the modes.
-     - done, vdd input open
+     - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. At vin = vdd, the top of range 1, 1.938 V at ff_hot and 1.759 V at ss_cold after the fix of R31.
+     - done
    * - R25
      - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
      - major
@@ -204,40 +204,70 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - major
      - Feeds at l = 0.18 um in 10 um fingers (0.014 nA/um at ff_hot, run feed_devices), widths for 2 Ohm at that length, bodies on vdd, and the idle current as the magnitude of the vdd current plus that of the vrefh current, with the SAR as its gate netlist on transistors.
      - The idle rows at tt and ff_hot in both ranges, and run feed_devices.
-     - open (modes)
+     - done
    * - R31
      - At ff_hot with vin = vdd the input switch's vin-to-body pair reaches 2.003 V as smp rises, because the bootstrap releases its bottom plate before the switch's gate has risen.
      - major
      - As R46 of the plan's fourth review: the bottom plate held until the switch conducts.
-     - bootstrap_stress at ff_hot and ss_cold with vin = vdd.
-     - open (modes)
+     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): 1.938 V and 1.759 V.
+     - done
    * - R32
      - A synchroniser that only pd sets is unknown after reset with pd low, so the gate-level SAR shows sample unknown for the first clock after rst_n rises, while the RTL, whose if on an unknown condition takes the else branch, shows none.
      - major
      - rst_n clears the synchroniser asynchronously and pd sets it, pd taking precedence.
-     - The reset test of the RTL and of the gate netlist in Icarus with pd low, and the logic cases with pd.
-     - open (modes)
+     - The reset test of the RTL and of the gate netlist in Icarus with pd low from time 0 (``make logic``, unknown_outputs 0), and the logic bench's cases with pd.
+     - done
    * - R33
      - A break-before-make that enables each feed when the other's gate passes an inverter's threshold lets the feed that is switching off still conduct: up to 7.65 mA and 0.95 pC a string from vdd into vrefh at ff_hot.
      - minor
      - Each side is enabled only after the other's gate has passed two delay cells beyond the threshold, and the charge that still passes is measured and stated.
-     - A run of the feed cell through range changes at ff_hot and tt, recorded in the design notes.
-     - open (modes)
+     - Run feed_switch (``make modes``) at tt, ss_cold and ff_hot: at most 0.10 mA and 0.20 pC from vdd into vrefh through both feeds at a change to range 1, 0.004 mA back, besides 2.8 to 4.3 pC of gate coupling.
+     - done
    * - R34
      - pd rising just after edge 0 cuts done to the time between the edge and pd, and pd rising within the data register's setup time can leave it holding a mixture of two results with no done.
      - minor
      - data is valid only after a done that lasted a whole clock, as the datasheet states.
      - The datasheet's timing section, and the logic case with pd raised at clock 10.
-     - open (modes)
+     - done
    * - R35
      - A buffer from pd to the footer's gate turns the footer on in power-down and off in operation.
      - minor
      - An inverter from pd to the footer's gate.
-     - The idle rows and every conversion, with the modes.
-     - open (modes)
+     - The idle rows (the footer open in power-down) and every conversion (the footer closed).
+     - done
    * - R36
      - A conversion with the modes' devices was once measured at 1.4 times the cost without them, with the cause unknown, and the plan's rows have no margin for it: about 155 CPU-minutes of rows, about 85 minutes on two cores.
      - minor (risk)
      - The rows land only after a side-by-side ``rusage all`` of one input shows no rise, and a rise is traced to its cause first.
-     - ``make cost`` on the design before and after the modes, recorded in the design notes.
-     - open (modes)
+     - ``make cost`` side by side with the landed design at tt, in the design notes (note on the clock gate's time points).
+     - done
+   * - R44
+     - With nominal devices the offset error was +0.54 LSB at tt and +0.68 LSB at ff_hot, over the 0.5 LSB budget, so code-centre inputs low in the range kept under 0.2 LSB and 0.0754395 V read 50 at ff_hot. The model from block runs of the same netlist gave 51 there.
+     - major
+     - The 1 kOhm vcom node had no local capacitance, so the reset switches' channel charge pulled it 0.3 V down as they opened, and vx, which reaches ground through pm, kept part of it against vxr, and the idle transmission gates opened only 0.1 ns before the boosted pair. vcom now has 3.9 pF of MIM decoupling in the switch cell, the transmission gates hand vx and vxr to the boosted pair while it samples, so the pair alone sets the sampling instant, and the pair is 1 um. The string ends (0.09 to 0.12 LSB, most of it the bench's 1 Ohm on vrefl) are left. The model missed nothing: before the fix the decisive margins at ff_hot were 0.03 and 0.06 mV, within the model's offset resolution (0.125 LSB) and the transistors' own at reltol 1e-4.
+     - The model bench prints offset_static_lsb, the first transition with nominal devices and no noise, at every corner (+0.175, +0.164, +0.158 and +0.190 LSB at tt, ss_cold, ss_hot and ff_hot, ``signoff sim signoff/imasar.toml model --samples 0``, was +0.425, +0.289, +0.158 and +0.565), and run reset_injection (0.033, 0.023, 0.024 and 0.047 LSB). At ff_hot 0.0754395 V and 0.2819824 V convert to 51 and 192 on transistors and in the model. The eight inputs at every corner in the code rows.
+     - done
+   * - R45
+     - The bootstrap's well junctions were capacitors, because the kit's diode subcircuits were said to carry microamperes at 0.8 V of reverse bias, which was a forward-biased instance.
+     - minor
+     - One-device runs of the kit's pw2dn and ps2dn in reverse at ff_hot give picoamperes, and the note is corrected. With the kit's subcircuits in the bootstrap the transient stalls on the middle node and the lag bench's figures turn erratic, from their series resistance of about 1e-11 Ohm, so the wells stay capacitance from the kit's cj and cjsw.
+     - Runs junction_pw2dn and junction_ps2dn. The kit subcircuits in bootstrap_stress and lag, run once and recorded in the design notes.
+     - open, in ``signoff/pending``
+   * - R46
+     - At ff_hot with vin = vdd the input switch's vin-to-body pair reached 2.009 V as sample rose.
+     - major
+     - As R31: the bottom plate released four inverters after the phase, a stronger pull-down and a slower gate rise.
+     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): 1.938 V and 1.759 V.
+     - done
+   * - R47
+     - A fault's row reran 20 model samples in series, 923 s of a 27-minute CI run, and a calibrated row that ran an offset transient for each sample would cost 30 minutes a fault.
+     - major
+     - Every fault aims at a row that runs within 3 minutes on one core: the tree fault at the plate-settling row (the model's settling deck at four corners), the feed fault at the idle row at ff_hot (two short transients), the logic faults at the logic bench.
+     - The faults' times in the clean-clone CI run, in the design notes.
+     - done
+   * - R48
+     - The CPU budget was a ceiling on 8 cores that nothing summed, and a conversion with the modes' devices once cost 1.4 times as much for an unknown cause.
+     - major
+     - The budget is a clean-clone run within 80 minutes on two cores, summed in the design notes, and a conversion with the modes' devices costs the same as without them.
+     - ``make cost`` side by side (design notes), and the clean-clone CI runs' times.
+     - done

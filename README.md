@@ -6,21 +6,23 @@ imasar is a 10-bit, 250 kS/s successive-approximation ADC for a general-purpose 
 
 Every unit of both strings is the same sub-resistor carrying the same voltage, so the resistors' voltage coefficient cannot skew the LSB span against the MSB step. The input is sampled through a bootstrapped switch, whose gate a capacitor holds at vin + vdd, and Vx and its replica vxr are reset through a matched pair of bootstrapped switches, so the held charge follows vin within about 2.5 ns at every input level and corner, nearly the same lag at every level. The comparator is a differential preamp with diode loads and a PMOS-input StrongARM latch, and its other input is the replica node vxr, so that most of the reset injection and kickback is common mode. Conversion control is SystemVerilog synthesised onto sky130_fd_sc_hd, and the 4 MHz clock comes from the bench. One conversion takes 16 clocks.
 
+Each string hangs from a feed cell that selects the full scale: vrefh (range 0, 0 to 1.5 V) or vdd (range 1, 0 to vdd, ratiometric to the supply), with break-before-make between the two pfet feeds. Power-down opens an nfet footer at the bottom of each string, turns off the preamp's bias, stops the latch clock and clk_sar in a kit clock-gate cell, and holds the SAR in its idle state.
+
 ```
- vrefh ──┬──────────────┐
-         │              │
-   imasar_string   imasar_string
-   (MSB, t0..t31)  (LSB, t0..t31)
-         │              │
-  imasar_tap_tree imasar_tap_tree <── code[9:5], code[4:0]
-         │ msb          │ lsb
+ vrefh, vdd ──> imasar_feed   imasar_feed <── range, pd
+                    │              │
+             imasar_string   imasar_string
+             (MSB, t0..t31)  (LSB, t0..t31)
+                    │              │
+            imasar_tap_tree imasar_tap_tree <── code[9:5], code[4:0]
+                    │ msb          │ lsb
  vin ──> imasar_switches ──> pm, pl ──> imasar_cap_array ──> vx, vxr
  vcom ─>       ^                                              │
                │ rst, boost, smp, cnv                imasar_preamp
-        imasar_clockgen <── clk, sample, track               │
+        imasar_clockgen <── clk, pd, sample, track           │
            │ clk_sar, lclk ─────────────────────────> imasar_latch
            v                                                  │ comp
-        imasar_sar (rtl/imasar_sar.sv) <──────────────────────┘
+        imasar_sar (rtl/imasar_sar.sv) <── pd, range ─────────┘
            │
            └──> data[9:0], done
 ```
@@ -78,13 +80,15 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 | `make crossings` | each block's shortest bench at the crossings that the ranges allow, and convert at the ends of the range |
 | `make edges` | the conversion at ss_cold that once lost clk_sar edges, and its first 2.5 us against a 0.2 ns maximum step, edge by edge |
 | `make bootstrap` | the bootstrapped switches' runs: conversions with empty boost capacitors, after 1 ms of idle and back to back, terminal voltages and gate droop, and the reset injection |
+| `make modes` | the string feeds and power-down outside CI: one-device runs of the feeds, range changes each way, and the idle current at ff, 1.7 V, 85 C |
+| `make cost` | one conversion at tt with ngspice's account of its time points, iterations and time |
 | `make packages` | checks that `python3` and `$(PYTHON)` import every package of `requirements.txt`, and installs them with pip when one is missing; every target that simulates runs it first |
 
 The test command of this project is `make test`; `.ci/run` installs what it needs and runs it, then prints `signoff/pending`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with the packages of `requirements.txt` (numpy, pytest and the klayout module), and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` and `scripts/plot_model.py` use matplotlib.
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the specification's limits in `signoff/imasar.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff runs KLayout, Magic and netgen for the drawn cells' DRC, LVS and extraction. The project also needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), Yosys (the SAR is read by its own SystemVerilog reader), Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with the packages of `requirements.txt` (numpy, pytest and the klayout module), and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `scripts/plot_convert.py` and `scripts/plot_model.py` use matplotlib.
 
 ## Ports
 
@@ -97,6 +101,8 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 | clk | input | 4 MHz, 50% duty |
 | rst_n | input | asynchronous reset, active low |
 | start | input | conversions run back to back while high |
+| range | input | full scale, 0 for vrefh and 1 for vdd (code floor(1024 vin / vdd)); static, changed while start is low |
+| pd | input | power-down, active high, asynchronous; the first done after pd falls comes at the 18th clk_sar edge |
 | data[9:0] | output | result, valid from the clk_sar edge that raises done |
 | done | output | high for one clock when data holds a new result |
 
