@@ -244,8 +244,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R44
      - With nominal devices the offset error was +0.54 LSB at tt and +0.68 LSB at ff_hot, over the 0.5 LSB budget, so code-centre inputs low in the range kept under 0.2 LSB and 0.0754395 V read 50 at ff_hot. The model from block runs of the same netlist gave 51 there.
      - major
-     - The 1 kOhm vcom node had no local capacitance, so the reset switches' channel charge pulled it 0.3 V down as they opened, and vx, which reaches ground through pm, kept part of it against vxr, and the idle transmission gates opened only 0.1 ns before the boosted pair. vcom now has 3.9 pF of MIM decoupling in the switch cell, the transmission gates hand vx and vxr to the boosted pair while it samples, so the pair alone sets the sampling instant, and the pair is 1 um. The string ends (0.09 to 0.12 LSB, most of it the bench's 1 Ohm on vrefl) are left. The model missed nothing: before the fix the decisive margins at ff_hot were 0.03 and 0.06 mV, within the model's offset resolution (0.125 LSB) and the transistors' own at reltol 1e-4.
-     - The model bench prints offset_static_lsb, the first transition with nominal devices and no noise, at every corner (+0.175, +0.164, +0.158 and +0.190 LSB at tt, ss_cold, ss_hot and ff_hot, ``signoff sim signoff/imasar.toml model --samples 0``, was +0.425, +0.289, +0.158 and +0.565), and run reset_injection (0.033, 0.023, 0.024 and 0.047 LSB). At ff_hot 0.0754395 V and 0.2819824 V convert to 51 and 192 on transistors and in the model. The eight inputs at every corner in the code rows.
+     - The 1 kOhm vcom node had no local capacitance, so the reset switches' channel charge pulled it 0.3 V down as they opened, and vx, which reaches ground through pm, kept part of it against vxr, and the idle transmission gates opened only 0.1 ns before the boosted pair. vcom now has 3.9 pF of MIM decoupling in the switch cell, the transmission gates hand vx and vxr to the boosted pair while it samples, so the pair alone sets the sampling instant, and the pair is 1 um. The string ends are left: 0.09 to 0.12 LSB, most of it the bench's 1 Ohm on vrefl, and the footers add about 0.05 LSB. The model missed nothing: before the fix the decisive margins at ff_hot were 0.03 and 0.06 mV, within the model's offset resolution (0.125 LSB) and the transistors' own at reltol 1e-4.
+     - The model bench prints offset_static_lsb, the first transition with nominal devices and no noise, at every corner (+0.228, +0.209, +0.219 and +0.258 LSB at tt, ss_cold, ss_hot and ff_hot with the feeds in, ``signoff sim signoff/imasar.toml model --samples 0``, against +0.425, +0.289, +0.158 and +0.565 before the fix without them; the noisy ramp's offset_error_lsb reads +0.34, +0.32, +0.33 and +0.37), and run reset_injection (0.033, 0.023, 0.024 and 0.047 LSB). At ff_hot 0.0754395 V and 0.2819824 V convert to 51 and 192 on transistors and in the model. The eight inputs at every corner in the code rows.
      - done
    * - R45
      - The bootstrap's well junctions were capacitors, because the kit's diode subcircuits were said to carry microamperes at 0.8 V of reverse bias, which was a forward-biased instance.
