@@ -52,9 +52,9 @@ build/gds/%.gds: layout/%.py | packages
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
-# the eight inputs at tt on transistors
+# the eight inputs at tt on transistors, range 0 alone
 convert: packages sar layout
-	$(SIGNOFF) sim signoff/imasar.toml convert --corner tt --at vin=$(INPUTS)
+	$(SIGNOFF) sim signoff/imasar.toml convert --corner tt --at vin=$(INPUTS) --at fraction=-1 --at range=0 --at wake=0
 	$(PYTHON) scripts/convert_table.py build/signoff/imasar.sim.convert/spec
 
 # block runs and the real-number model at one corner, five samples

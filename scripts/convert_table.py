@@ -26,7 +26,9 @@ def main(folder):
     status = 0
     print(f"{'corner':<10} {'vin (V)':>10} {'code':>6} {'ideal':>6} {'error':>6}")
     for run in runs:
-        corner, vin = os.path.basename(run).split("_vin_")
+        name = os.path.basename(run)
+        corner = re.split(r"_(?:fraction|range|vin|wake)_", name)[0]
+        vin = re.search(r"_vin_([-+0-9.eE]+?)(?:_[a-z]|$)", name).group(1)
         post = os.path.join(run, "post.log")
         values = figures(post) if os.path.isfile(post) else {}
         if "code" not in values or "ideal_code" not in values:
