@@ -122,13 +122,13 @@ A conversion is 16 clocks. The SAR registers are clocked by clk_sar, which is cl
    * - 0
      - data takes the finished code and done rises, if a whole conversion has completed since reset or since start rose. Sampling begins and the code presets to 512.
    * - 1 to 4
-     - The input is sampled onto the MSB plate through the bootstrapped switch, and Vx and vxr are held at vcom through the boosted reset switches.
+     - The input is sampled onto the MSB plate through the bootstrapped switch, and Vx and vxr are held at vcom through the boosted reset switches, which take them over from the idle state's transmission gates a few ns after edge 1.
    * - 5
-     - Sampling ends. The sampling instant is the fall of rst and of the reset switches' boost, shortly after this edge. The input switch opens next, then the MSB tap reaches the plate.
+     - Sampling ends. The sampling instant is the fall of the reset switches' boost, shortly after this edge. The input switch opens next, then the MSB tap reaches the plate.
    * - 6 to 15
      - Bits 9 to 0 are taken from the comparator. code[9:5] drives the MSB tree and code[4:0] the LSB tree.
 
-Reset, and start held low, put the converter in its idle state with done low: Vx and vxr are held at vcom by small transmission gates, the input switch is open, the boost capacitors charge, and the MSB plate rests on the tap of code 512. The input switch closes only in the sampling steps of a conversion, so the first conversion after reset, or after any time in idle, samples with full boost. In a first conversion after start rises sampling lasts four clocks, from edge 1 to edge 5. The first done after reset comes at the edge 0 that follows one whole conversion, 16 clocks after reset is released with start high. start falling in mid-conversion abandons that conversion without a done. The SAR logic's flow (below) assumes that rst_n and start change at the falling edge of clk. A source that drives them from the rising edge of clk would race clk_sar.
+Reset, pd, and start held low put the converter in its idle state with done low: Vx and vxr are held at vcom by small transmission gates, the input switch is open, the boost capacitors charge, and the MSB plate rests on the tap of code 512. The input switch closes only in the sampling steps of a conversion, so the first conversion after reset, or after any time in idle, samples with full boost. In a first conversion after start rises sampling lasts four clocks, from edge 1 to edge 5. The first done after reset comes at the edge 0 that follows one whole conversion, 16 clocks after reset is released with start high. start falling in mid-conversion abandons that conversion without a done. The SAR logic's flow (below) assumes that rst_n and start change at the falling edge of clk. A source that drives them from the rising edge of clk would race clk_sar.
 
 Input ranges
 ------------
@@ -143,7 +143,7 @@ pd forces the converter into its idle state at once, as rst_n does, except that 
 Performance
 -----------
 
-Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit 5f2c7f3.
+Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit 52d945e.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0
      - 0
      - 0
-     - -1 (one input)
+     - 0
      - convert, schematic, nominal devices
    * - Model code minus transistor code, eight inputs (1 LSB)
      - 0
@@ -168,7 +168,7 @@ Every figure below names its bench and what it was simulated on. Schematic means
      -
      - convert, model from block runs with nominal devices and no noise
    * - Supply current, vdd and vrefh, logic included (500 uA at tt)
-     - 190 uA
+     - 187 uA
      -
      -
      -
@@ -181,27 +181,27 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - model, five samples, code-density ramp
    * - DNL, largest magnitude (0.7 LSB)
      - -0.39 to +0.33
-     - -0.56 to +0.39
-     - -0.44 to +0.33
+     - -0.39 to +0.44
+     - -0.39 to +0.33
      - -0.44 to +0.45
      - model, five samples
    * - INL after a two-point fit, largest magnitude (1.5 LSB)
-     - -0.30 to +0.33
-     - -0.41 to +0.48
-     - -0.31 to +0.34
-     - -0.35 to +0.35
+     - -0.34 to +0.33
+     - -0.34 to +0.40
+     - -0.29 to +0.30
+     - -0.34 to +0.32
      - model, five samples
    * - SNDR, near-Nyquist sine, 1024 points (58 dB, stretch)
-     - 60.4 to 60.8 dB
-     - 60.9 to 61.1 dB
-     - 60.4 to 60.8 dB
-     - 59.8 to 60.3 dB
+     - 60.7 to 61.0 dB
+     - 60.9 to 61.2 dB
+     - 60.2 to 60.6 dB
+     - 60.2 to 60.5 dB
      - model, five samples
    * - ENOB
-     - 9.74 to 9.81
-     - 9.83 to 9.86
-     - 9.74 to 9.81
-     - 9.64 to 9.72
+     - 9.80 to 9.85
+     - 9.83 to 9.88
+     - 9.70 to 9.78
+     - 9.70 to 9.76
      - model, five samples
    * - Worst MSB step against 32 LSB steps, mean plus 3 sigma (0.4 LSB)
      - 0.239 LSB
@@ -210,10 +210,10 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0.243 LSB
      - boundary, extracted string and array, 30 samples
    * - Comparator noise at vin (0.25 LSB rms at ss_hot)
-     - 0.143 LSB
-     - 0.125 LSB
+     - 0.141 LSB
+     - 0.123 LSB
      - 0.153 LSB
-     - 0.164 LSB
+     - 0.162 LSB
      - noise at ss_hot, elsewhere the model's noise run (mean of five samples), schematic preamp and latch, an estimate from .noise
    * - Sampling (kT/C) noise at vin
      - 0.075 LSB
@@ -222,7 +222,58 @@ Every figure below names its bench and what it was simulated on. Schematic means
      - 0.084 LSB
      - model, from the capacitance at Vx
 
-The transistors convert the eight inputs to 51, 192, 319, 448, 511, 608, 767 and 972, the ideal codes, at tt, ss_cold and ss_hot, and the model does so at tt. At ff_hot 0.0754395 V reads 50, one below its code, and the other seven are exact: the offset error there with nominal devices is +0.68 LSB, so the first transition lies at 1.68 LSB and a code centre 0.18 LSB below the next transition up reads one low (see below).
+The transistors convert the eight inputs to 51, 192, 319, 448, 511, 608, 767 and 972, the ideal codes, at every corner, and the model does so at tt.
+
+Range 1 and power-down are judged by rows of the project's own, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Figure (own limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Run
+   * - Range 1, code minus floor(1024 vin / vdd) at 51.5, 511.5 (tt only) and 972.5 LSB of vdd (1.5 LSB at tt, 2 LSB elsewhere)
+     - 0
+     - 0
+     - 0
+     - 0
+     - convert, schematic, nominal devices
+   * - Range 1, supply current, logic included (500 uA)
+     - 213 uA
+     -
+     -
+     -
+     - convert, schematic, with the gate netlist's own run
+   * - Range 1, distance of Vx from the nearer rail (0 V)
+     - 0.184 V
+     - 0.123 V
+     - 0.118 V
+     - 0.156 V
+     - convert, schematic
+   * - Range 1, comparator noise at vin (0.25 LSB rms)
+     -
+     -
+     - 0.135 LSB
+     -
+     - noise, an estimate from .noise
+   * - Idle current of vdd and vrefh in power-down, clk running, either range (1 uA at tt, 5 uA at ff_hot)
+     - 0.039 uA
+     -
+     -
+     - 2.05 uA
+     - idle, schematic with the SAR's gate netlist on transistors
+   * - First conversion after pd falls, at 0.7492676 V (1 LSB)
+     -
+     - 0
+     -
+     - 0
+     - convert with pd high until 1 us, schematic
+
+At ff, 1.7 V, 85 C the idle current is 1.21 uA in range 0 and 1.38 uA in range 1 (run idle in ``make modes``). Most of the idle current at ff_hot is the leakage of the kit cells, and the feeds and footers add about 0.1 uA.
 
 DNL is measured on a ramp of 18 hits a code that includes the comparator and sampling noise, so part of it is the scatter of the hit counts (one hit is 0.056 LSB).
 
@@ -241,32 +292,37 @@ Offset and gain are untrimmed. Offset error is the first transition's distance f
      - ss_hot
      - ff_hot
    * - Offset error, nominal devices
-     - +0.54 LSB
-     - +0.40 LSB
-     - +0.27 LSB
-     - +0.68 LSB
+     - +0.34 LSB
+     - +0.32 LSB
+     - +0.33 LSB
+     - +0.37 LSB
+   * - First transition's offset without noise, nominal devices
+     - +0.23 LSB
+     - +0.21 LSB
+     - +0.22 LSB
+     - +0.26 LSB
    * - Offset error, mean and 3 sigma of five samples
-     - 0.47 +- 6.44 LSB
-     - 0.23 +- 6.75 LSB
-     - 0.05 +- 6.56 LSB
-     - 0.61 +- 6.37 LSB
+     - -0.98 +- 3.01 LSB
+     - -0.97 +- 3.40 LSB
+     - -1.01 +- 3.25 LSB
+     - -0.96 +- 2.69 LSB
    * - Gain error, nominal devices
+     - -0.35 LSB
+     - -0.37 LSB
+     - -0.37 LSB
      - -0.34 LSB
-     - -0.32 LSB
-     - -0.31 LSB
-     - -0.32 LSB
    * - Gain error, mean and 3 sigma of five samples
-     - -0.25 +- 0.19 LSB
-     - -0.23 +- 0.14 LSB
-     - -0.23 +- 0.21 LSB
-     - -0.29 +- 0.24 LSB
+     - -0.32 +- 0.33 LSB
+     - -0.28 +- 0.18 LSB
+     - -0.28 +- 0.33 LSB
+     - -0.37 +- 0.34 LSB
 
-The offset comes mostly from the comparator. The reset injection that vxr does not cancel makes the codes read 0.35 LSB low at tt, 0.21 LSB at ss_cold and 0.36 LSB at ff_hot with nominal devices (run reset_injection, with the core's 5 fF loads on Vx and vxr and the input through 1 kOhm). The random part is mostly the preamp's mismatch: run preamp_offset gives 2.05 mV rms at the preamp's input over 30 samples at tt, 1.6 LSB of input, and the five samples of the model split into -1.78 to +2.76 LSB from the preamp, -1.39 to +0.54 LSB from the latch behind the preamp's gain and +0.11 to +0.62 LSB from the reset injection at tt, in the offset error's sign (the model's offset deck rerun with its nodes saved). Five samples give only a coarse 3 sigma figure. The gain error comes from the 1 Ohm and 0.5 Ohm in each reference path, which carry the strings' current.
+The nominal offset error is read from the model's noisy ramp, which places the first transition about 0.11 LSB above the noise-free one in the second row. With nominal devices the first transition sits 0.21 to 0.26 LSB high: 0.09 to 0.12 LSB from the strings' bottoms, which the string current lifts above vrefl through the bench's 1 Ohm and the 0.5 Ohm of wiring, about 0.05 LSB from the footers, and 0.02 to 0.05 LSB of reset injection that vxr does not cancel (run reset_injection, with the input through 1 kOhm). The injection is small because 3.9 pF on vcom hold it while the reset switches open, and because the transmission gates hand Vx and vxr to the boosted pair before the sampling instant. The random part is mostly the preamp's mismatch: run preamp_offset gives 2.05 mV rms at the preamp's input over 30 samples at tt, 1.6 LSB of input. Five samples give only a coarse 3 sigma figure. The gain error comes from the 1 Ohm and 0.5 Ohm in each reference path and the feed, which carry the strings' current.
 
 Input bandwidth
 ~~~~~~~~~~~~~~~
 
-The converter holds the array's charge at the fall of rst, so a moving input is sampled a little late: through the 1 kOhm source, the input switch and the reset switch of Vx, which carries the array's tracking current. Bench lag reads the held Vx - vxr against ramps of 0.59 V/us, the steepest slope of a full-scale sine near Nyquist, at five levels from 0.1 to 1.4 V, each crossed rising and falling, with the MSB tap at each level in the hold so that Vx sits near vcom as at a decision. The difference of a level's two samplings gives its lag, and their mean the static error of the sampled value.
+The converter holds the array's charge at the fall of the boosted reset switches' gate, so a moving input is sampled a little late: through the 1 kOhm source, the input switch and the reset switch of Vx, which carries the array's tracking current. Bench lag reads the held Vx - vxr against ramps of 0.59 V/us, the steepest slope of a full-scale sine near Nyquist, at five levels from 0.1 to 1.4 V, each crossed rising and falling, with the MSB tap at each level in the hold so that Vx sits near vcom as at a decision. The difference of a level's two samplings gives its lag, and their mean the static error of the sampled value.
 
 .. list-table::
    :header-rows: 1
@@ -278,32 +334,32 @@ The converter holds the array's charge at the fall of rst, so a moving input is 
      - ss_hot
      - ff_hot
    * - Lag of the held charge behind vin, worst level (5 ns, the project's own row)
-     - 1.71 ns
-     - 2.09 ns
-     - 2.45 ns
-     - 1.36 ns
+     - 2.13 ns
+     - 2.43 ns
+     - 3.03 ns
+     - 1.81 ns
    * - Largest lag less the smallest over the five levels (1.5 ns, the project's own row)
-     - 0.026 ns
-     - 0.035 ns
-     - 0.044 ns
-     - 0.015 ns
+     - 0.025 ns
+     - 0.033 ns
+     - 0.043 ns
+     - 0.018 ns
    * - Static error of the sampled value over the five levels (0.1 LSB, the project's own row)
-     - 0.0005 LSB
+     - 0.0001 LSB
+     - 0.0000 LSB
      - 0.0003 LSB
-     - 0.0021 LSB
-     - 0.0013 LSB
+     - 0.0002 LSB
    * - Lag of the MSB plate alone
-     - 1.19 to 1.21 ns
-     - 1.37 to 1.40 ns
-     - 1.45 to 1.49 ns
-     - 1.02 to 1.06 ns
+     - 1.22 to 1.24 ns
+     - 1.39 to 1.42 ns
+     - 1.48 to 1.52 ns
+     - 1.06 to 1.08 ns
 
-The bootstrapped switches keep the lag nearly independent of the input level, so it delays a moving input without distorting it. The model applies the lag at each level as its sampling delay. Each further kOhm of source impedance lengthens the lag by about 1.0 ns at tt and 1.2 ns at ss_hot (bench lag with 2 kOhm in place of 1 kOhm, run outside CI: 2.73 ns and 3.61 ns at the worst level), so the 5 ns row holds up to about 3 kOhm at every corner.
+The bootstrapped switches keep the lag nearly independent of the input level, so it delays a moving input without distorting it. The model applies the lag at each level as its sampling delay. Each further kOhm of source impedance lengthened the lag by about 1.0 ns at tt and 1.2 ns at ss_hot in the sampling release, whose reset switches were 1.5 um (bench lag with 2 kOhm in place of 1 kOhm, run outside CI: 2.73 ns and 3.61 ns at the worst level). That run has not been repeated with the present 1 um pair.
 
 .. image:: model_linearity_tt.png
    :alt: DNL and INL of the model at tt, sample 3
 
-DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 5f2c7f3, drawn by ``scripts/plot_model.py``).
+DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 52d945e, drawn by ``scripts/plot_model.py``).
 
 .. image:: model_spectrum_tt.png
    :alt: Spectrum of the model at tt, sample 3
@@ -334,7 +390,7 @@ Area
    * - imasar_sar
      - 3,498 um2 die, 1,707 um2 of cells
      - the kit's stock OpenROAD flow, 178 standard cells
-   * - trees, switches, preamp, latch, clock generator
+   * - feeds, trees, switches, preamp, latch, clock generator
      - not drawn
      - schematic only
 
@@ -351,7 +407,7 @@ imasar_cap_array: 66 units in common centroid inside a ring of dummies.
 SAR logic
 ---------
 
-rtl/imasar_sar.sv holds 28 flip-flops, one of them for track. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.76 ns and a worst hold slack of 0.29 ns (run flow). Its constraints give comp only 5.5 ns before the clk_sar edge that reads it, as at ff_hot. Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
+rtl/imasar_sar.sv holds the conversion state, the data register, the two-flip-flop synchroniser that releases it from pd, and two registered copies of range. It is read by Yosys's own SystemVerilog reader, because the synchroniser's flip-flops have both an asynchronous set and clear. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.75 ns and a worst hold slack of 0.25 ns (run flow). pd and range are asynchronous and static inputs, and the constraints make no timing path of them. Its constraints give comp only 5.5 ns before the clk_sar edge that reads it, as at ff_hot. Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
 
 Changes from the published design
 ---------------------------------
@@ -381,8 +437,14 @@ Changes from the published design
    * - level shifter and clock divider
      - one 4 MHz clock from the bench
      - one supply, 16 clocks per conversion
+   * - one input range
+     - range 0 from vrefh, range 1 from vdd, through feeds at the top of both strings
+     - a microcontroller measures ratiometric sensors against its supply
+   * - no power-down
+     - footers at the bottom of both strings, the preamp's bias and both clocks stopped by pd
+     - a microcontroller's converter idles most of the time
 
 Known limitations
 -----------------
 
-At ff_hot 0.0754395 V reads 50 for 51 with nominal devices, because the offset error there is +0.68 LSB and the eight inputs sit at code centres. At tt the offset error with nominal devices is +0.54 LSB, a little over the 0.5 LSB that the design plan allots to it, while the codes at tt are exact. The code rows allow 2 LSB at every corner, so it meets them. The comparator's random offset is about 1.6 LSB rms from the preamp alone (run preamp_offset, 30 samples at tt), and the offset is untrimmed. The input range from 0 to vdd, power-down and the calibration of the MSB step are not built yet, and stand in ``signoff/pending``.
+The comparator's random offset is about 1.6 LSB rms from the preamp alone (run preamp_offset, 30 samples at tt), and the offset is untrimmed. The calibration of the MSB step is not built yet, and stands in ``signoff/pending``. The bootstrap's well junctions are simulated as capacitance, because the kit's junction subcircuits break the transient (``signoff/pending``). The range change's break-before-make passes at most 0.2 pC from vdd into vrefh, besides the feed's gate coupling of up to 4.3 pC, so range should change only while start is low.
