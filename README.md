@@ -29,30 +29,37 @@ Each string hangs from a feed cell that selects the full scale: vrefh (range 0, 
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit 5f2c7f3, 29 min 3 s and 149.3 CPU-minutes on 8 cores that other simulations shared, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit 52d945e, 28 min 22 s and 201.6 CPU-minutes on an otherwise idle 8-core machine, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | -1 (one input) | convert, schematic with extracted string and array |
+| code minus ideal code, eight inputs (1.5 LSB at tt, 2 LSB at every corner) | 0 | 0 | 0 | 0 | convert, schematic with extracted string and array |
 | model code minus transistor code, eight inputs (1 LSB at tt) | 0 | | | | convert, model from block runs, nominal devices, no noise |
-| supply current, vdd and vrefh, logic included (500 uA at tt) | 190 uA | | | | convert, as above, with the gate netlist's run at tt |
+| supply current, vdd and vrefh, logic included (500 uA at tt) | 187 uA | | | | convert, as above, with the gate netlist's run at tt |
 | worst MSB step against 32 LSB steps, mean plus 3 sigma of 30 samples (0.4 LSB) | 0.239 LSB | 0.236 LSB | 0.235 LSB | 0.243 LSB | boundary, extracted string and array |
 | comparator noise at vin (0.25 LSB rms at ss_hot) | | | 0.153 LSB | | noise, schematic preamp and latch, extracted array, an estimate from .noise |
 | missing codes, five samples (0) | 0 | 0 | 0 | 0 | model |
-| DNL of largest magnitude, five samples (0.7 LSB) | -0.39 | -0.56 | -0.44 | +0.45 | model |
-| INL after a two-point fit, five samples (1.5 LSB) | +0.33 | +0.48 | +0.34 | +0.35 | model |
-| SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 60.4 dB | 60.9 dB | 60.4 dB | 59.8 dB | model |
+| DNL of largest magnitude, five samples (0.7 LSB) | -0.39 | +0.44 | -0.39 | +0.45 | model |
+| INL after a two-point fit, five samples (1.5 LSB) | -0.34 | +0.40 | +0.30 | -0.34 | model |
+| SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 60.7 dB | 60.9 dB | 60.2 dB | 60.2 dB | model |
 | failures of the SAR testbench around the model (0) | 0 | | | | logic, RTL and model in Icarus |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
-| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.76 ns, 0.29 ns | | | | flow, the kit's stock OpenROAD flow |
+| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.75 ns, 0.25 ns | | | | flow, the kit's stock OpenROAD flow |
 
-The project's own rows on the sampling network, from the bench lag (schematic switches and preamp, extracted array, ramps of 0.59 V/us through 1 kOhm at five levels from 0.1 to 1.4 V):
+The project's own rows, from the same run. The sampling network's come from the bench lag (schematic switches and preamp, extracted array, ramps of 0.59 V/us through 1 kOhm at five levels from 0.1 to 1.4 V), the range-1 and wake-up rows from convert and the idle rows from idle (schematic, with extracted string and array, and the SAR's gate netlist on transistors in idle):
 
 | Own row (own limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| lag of the held charge behind vin, worst level (5 ns) | 1.71 ns | 2.09 ns | 2.45 ns | 1.36 ns |
-| largest lag less the smallest (1.5 ns) | 0.026 ns | 0.035 ns | 0.044 ns | 0.015 ns |
-| static error of the sampled value (0.1 LSB) | 0.0005 LSB | 0.0003 LSB | 0.0021 LSB | 0.0013 LSB |
+| lag of the held charge behind vin, worst level (5 ns) | 2.13 ns | 2.43 ns | 3.03 ns | 1.81 ns |
+| largest lag less the smallest (1.5 ns) | 0.025 ns | 0.033 ns | 0.043 ns | 0.018 ns |
+| static error of the sampled value (0.1 LSB) | 0.0001 LSB | 0.0000 LSB | 0.0003 LSB | 0.0002 LSB |
+| settling of pm at the decisions, worst tap near 1 V (0.25 LSB) | 0.0001 LSB | 0.176 LSB | 0.0001 LSB | 0.0002 LSB |
+| range 1, code minus floor(1024 vin / vdd) at 5 %, 511.5/1024 (tt) and 95 % (1.5 LSB at tt, 2 LSB elsewhere) | 0 | 0 | 0 | 0 |
+| range 1, supply current, logic included (500 uA) | 213 uA | | | |
+| range 1, Vx's distance from the nearer rail (0 V) | 0.184 V | 0.123 V | 0.118 V | 0.156 V |
+| range 1, comparator noise at vin, an estimate from .noise (0.25 LSB rms) | | | 0.135 LSB | |
+| idle current in power-down, vdd and vrefh, either range (1 uA at tt, 5 uA at ff_hot) | 0.039 uA | | | 2.05 uA |
+| first conversion after pd falls, 0.7492676 V (1 LSB) | | 0 | | 0 |
 
 The drawn cells carry rows of their own, which the project sets:
 
@@ -61,7 +68,7 @@ The drawn cells carry rows of their own, which the project sets:
 | imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
 | imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-At ff_hot 0.0754395 V reads 50 for 51, because the converter reads 0.68 LSB low there with nominal devices (the model's offset error, from `signoff sim signoff/imasar.toml model --corner ff_hot --samples 0`), of which 0.36 LSB is the reset injection that vxr does not cancel (run reset_injection with the core's loads: 0.35 LSB at tt and 0.21 LSB at ss_cold), and the inputs sit at code centres. Five planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (model DNL), data loaded while the code holds the bit-0 trial (logic failures) and the boost capacitor's bottom plate pulled down on the wrong phase (all three rows of the sampling network). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 5f2c7f3, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
+With nominal devices the first transition lies 0.21 to 0.26 LSB above its ideal place at every corner (`offset_static_lsb` of `signoff sim signoff/imasar.toml model --samples 0`), so every code-centre input keeps at least 0.24 LSB. Seven planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (plate settling), data loaded while the code holds the bit-0 trial and the pd synchroniser moved from the asynchronous clear to a synchronous abandon (logic failures), the boost capacitor's bottom plate pulled down on the wrong phase (held-charge lag), and the range-1 feed drawn at the minimum length, which leaks from vdd into vrefh (idle current at ff_hot). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 52d945e, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
 
 ![One conversion at tt](doc/convert_tt.png)
 
