@@ -73,7 +73,9 @@ Power-gating cell in the netlist
    abc first mapped a gate onto ``sky130_fd_sc_hd__lpflow_isobufsrc_1``, an isolation cell for power gating. ``dfflibmap`` and ``abc`` now exclude the ``lpflow_*`` and ``probe*`` cells.
 
 Offset from the reset injection
-   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It was within the code rows, but it used the whole 0.5 LSB offset budget at tt, and with the drawn array and the co-simulated logic every one of the eight inputs read one code high at ff_hot (clean-clone CI run of commit d37074c). The bootstrapped reset switches (see Sampling), 1.5 um each on one shared driver, changed its size and its sign. Run reset_injection with the core's 5 fF loads now gives Vx 0.44 mV above vxr at tt, 0.27 mV at ss_cold and 0.45 mV at ff_hot, through the 1 kOhm source, so that the codes read 0.35, 0.21 and 0.36 LSB low, where the first release's injection made them read high. The eight inputs convert exactly at tt, ss_cold and ss_hot, and at ff_hot 0.0754395 V reads 50 for 51 and the other seven are exact (clean-clone CI run of commit 5f2c7f3). With nominal devices the model's offset error, which adds the preamp's and the latch's systematic offsets and the strings' ends, is +0.54 LSB at tt, +0.40 LSB at ss_cold, +0.27 LSB at ss_hot and +0.68 LSB at ff_hot (the codes read low; ``signoff sim signoff/imasar.toml model --samples 0``), so at tt it is a little over the 0.5 LSB that the plan allots. The code rows hold. No fix has been tried.
+   The convert runs at tt read every code centre in the upper half one code high (512 for 511.5 LSB). A fit of Vx - vxr at all 80 strobes of the eight runs gives a gain of 1.279 mV a code at Vx and an offset of 0.645 mV, 0.50 LSB, with residuals within 0.17 mV. Run reset_injection isolates it: when rst opens, Vx keeps 0.70 mV less charge injection than vxr with the input driven through 1 kOhm, and 0.28 mV less through 1 Ohm (tt). Plate pm reaches the bench source through the input switch and the 1 kOhm, while the replica units sit on vrefl, so the channel charge of the two reset switches divides differently. The offset is 0.05 mV at ss_cold and 1.0 mV at ff_hot, where all eight inputs read one code high. It was within the code rows, but it used the whole 0.5 LSB offset budget at tt, and with the drawn array and the co-simulated logic every one of the eight inputs read one code high at ff_hot (clean-clone CI run of commit d37074c). The bootstrapped reset switches (see Sampling), 1.5 um each on one shared driver, changed its size and its sign. Run reset_injection with the core's 5 fF loads now gives Vx 0.44 mV above vxr at tt, 0.27 mV at ss_cold and 0.45 mV at ff_hot, through the 1 kOhm source, so that the codes read 0.35, 0.21 and 0.36 LSB low, where the first release's injection made them read high. The eight inputs convert exactly at tt, ss_cold and ss_hot, and at ff_hot 0.0754395 V reads 50 for 51 and the other seven are exact (clean-clone CI run of commit 5f2c7f3). With nominal devices the model's offset error, which adds the preamp's and the latch's systematic offsets and the strings' ends, is +0.54 LSB at tt, +0.40 LSB at ss_cold, +0.27 LSB at ss_hot and +0.68 LSB at ff_hot (the codes read low; ``signoff sim signoff/imasar.toml model --samples 0``), so at tt it is a little over the 0.5 LSB that the plan allots. The code rows held, but at ff_hot 0.0754395 V read 50 for 51, with 0.03 mV of margin at its decisive bit.
+
+   Run reset_split, which opens each reset switch alone, traced the rest of the injection. The 1 kOhm vcom node had no capacitance of its own, so the boosted pair's channel charge pulled it about 0.3 V down (tt) as the pair opened, and Vx, which reaches ground through pm, the input switch and the source, followed its recovery differently from vxr, whose plates sit on vrefl. The idle transmission gates also opened only 0.1 ns before the boosted pair, and alone injected +0.08 mV (tt), +0.27 mV (ff_hot) and -0.25 mV (ss_cold). vcom now has 3.9 pF of MIM decoupling inside the switch cell (2 pF gave 0.098 mV of injection at tt, 4 pF 0.090 mV and 10 pF 0.085 mV with the other changes), the clock generator hands Vx and vxr from the gates to the boosted pair 1.5 ns (ff_hot) to 2.7 ns (ss_cold) after boost is on, so the pair alone sets the sampling instant, and the pair is 1 um (0.090 mV at 1.5 um, 0.041 mV at 1 um and 0.021 mV at 0.7 um at tt, where 1 um keeps the lag's margin). Run reset_injection then gives 0.041, 0.029, 0.031 and 0.057 mV at tt, ss_cold, ss_hot and ff_hot (0.02 to 0.05 LSB), and the model's first transition with nominal devices and no noise lies +0.23, +0.21, +0.22 and +0.26 LSB high with the feeds in (``offset_static_lsb``). What is left is mostly the strings' bottoms above vrefl: the string current through the bench's 1 Ohm and the 0.5 Ohm of wiring (0.09 to 0.12 LSB) and through the footer (about 0.05 LSB). The model missed nothing at ff_hot: before the fix the decisive margins there were 0.03 and 0.06 mV, inside both the model's offset resolution (its staircase resolves 0.125 LSB, 0.076 mV) and the transistors' own at reltol 1e-4 (a finer staircase gave decisions that were not monotonic over 0.08 LSB). Now 0.0754395 V and 0.2819824 V convert to 51 and 192 at ff_hot on transistors and in the model, with at least 0.43 mV of margin.
 
 Layout
 ------
