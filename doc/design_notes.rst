@@ -301,6 +301,27 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
    * - ringing of the other transient decks
      - ss_cold
      - Sign changes of each node's step after each edge, the mark of trapezoidal ringing: none above 0.2 mV on the clocks of clockgen_timing. comp rings by 3.6 mV in comparator_op, where it has no load, comp_neg by 0.28 mV in latch_resolve, and clk and sample by 0.6 and 1.35 mV in sar_smoke, where done still comes at edge 16 with the right codes. rst and smp move by 1 to 11 mV in hold_droop and reset_injection with only 2 or 3 sign changes, which is coupling, not ringing. None of these decks decides a figure of the specification.
+   * - feed_devices (``make modes``)
+     - ss_cold, ss_hot, tt, ff_hot, ff_low_hot
+     - 100 um of each feed device in 10 um fingers at l = 0.18 um, 10 mV across it. Ron x W of the range-0 pfet (vsg = vrefh, body on vdd) 6.24 kOhm um at ss_cold and 5.97 at ss_hot, of the range-1 pfet (vsg = vdd) 4.39 and 4.61 kOhm um, of the nfet footer (vgs = vdd, l = 0.15 um in the cell) 0.71 and 1.29 kOhm um at l = 0.18 um. Off current at ff_hot: 0.014 nA/um for either pfet with vdd - vrefh across it, 0.012 nA/um for the footer with vdd across it. At l = 0.15 um the pfets leak 0.95 nA/um at ff_hot.
+   * - feed_switch (``make modes``)
+     - tt, ss_cold, ff_hot
+     - One feed cell and a string through a change to range 1 and back. Through both feeds from vdd into vrefh: at most 0.082, 0.105 and 0.052 mA and 0.10, 0.20 and 0.09 pC at the change to range 1, and 0.003 to 0.004 mA and at most 0.002 pC back. The range-0 feed's gate couples 3.6, 2.8 and 4.3 pC into vrefh as it rises. The range-1 feed turns on 37, 30 and 43 ns after range rises, and the top settles at vdd and at vrefh within 0.2 mV.
+   * - idle (``make modes``)
+     - ff_low_hot
+     - Power-down at ff, 1.7 V, 85 C with clk running: 1.21 uA in range 0 and 1.38 uA in range 1, nearly all of it from vdd.
+   * - junction_pw2dn, junction_ps2dn
+     - ff_hot
+     - The kit's well junctions in reverse: pw2dn of 100 um2 and 40 um at 0.8 V 2.64 pA and of 48 um2 and 28 um at 1.9 V 2.89 pA, ps2dn of 150 um2 and 40 um at 2.5 V 46.0 pA and of 80 um2 and 36 um at 3.8 V 40.6 pA, alike in an operating point and a transient. See the note on the kit's junctions.
+   * - bootstrap_stress at vin = vdd (``make bootstrap``)
+     - ff_hot, ss_cold
+     - Largest voltage between two terminals of any device of both drivers and the three switches: 1.938 V at ff_hot and 1.759 V at ss_cold, against 1.95 V. The boosted wells reach 3.38 V and 3.10 V to the substrate.
+   * - reset_injection, with the vcom decoupling and the hand-over
+     - tt, ss_cold, ss_hot, ff_hot
+     - Vx keeps 0.041, 0.029, 0.031 and 0.057 mV more than vxr through the 1 kOhm source, 0.033, 0.023, 0.024 and 0.047 LSB.
+   * - cost (``make cost``)
+     - tt
+     - One conversion at 0.6569824 V, side by side with the landed design of the sampling release on an otherwise idle machine: 10244 accepted and 3831 rejected time points against 10287 and 3791, 52067 Newton iterations against 51321, 4861 circuit equations against 4776, and 119.1 s of analysis against 112.7 s. Four runs of each side by side gave 152.6 and 155.9 s against 130.6 and 158.4 s, and four conversions each at ss_hot with eight runs at once 672 CPU-s against 648 (+3.7 %).
 
 Simulation time
 ---------------
