@@ -405,3 +405,40 @@ CI has 120 minutes and its machine can have as few as 2 cores, so everything tha
 The mean conversion over the four corners costs 102 s, against 3 CPU-minutes. A whole ``.ci/run`` of commit d37074c on a clean clone with an empty HOME, on an otherwise idle 8-core machine, took 19 min 54 s and 112.3 CPU-minutes (110.1 user, 2.2 system). It ran the drawn cells' DRC, LVS and extraction and their rows, the 32 conversions with the model's agreement runs at tt, the boundary samples, the 20 model runs, the logic testbenches, the OpenROAD flow and the four faults, whose reruns took 358 s of the run's wall time. On 2 cores that is about 60 minutes. The clean-clone run before the model, the logic bench around it and the flow (commit d7221db) took 9 min 7 s and 67.0 CPU-minutes.
 
 The bootstrapped switches, the lag bench and the fifth fault were first run on earlier commits that are not kept in the history (73036c4, 993662f and de85e41). The clean-clone run of 73036c4 took 35 min 6 s and 137.6 CPU-minutes and failed its faults check (see the note on reading the held charge near vcom). Its spec check took 898 s and its faults 1181 s, most of it the tree fault's rerun of the model, whose 20 samples signoff runs one at a time at about 55 s each. 993662f overlapped each sample's block runs in three threads at every sample: the faults took 838 s, but in the spec check, where signoff already runs eight runs at once, the threads crowded the cores, and it took 1089 s. The whole run took 32 min 35 s and 164.1 CPU-minutes. The model bench now overlaps a sample's block runs only when the machine has more than three cores to spare, as in a fault's rerun, and runs them one after another otherwise, as always on a 2-core machine. The clean-clone run of de85e41 took 30 min 12 s and 160.3 CPU-minutes (157.9 user, 2.4 system; spec check 1082 s, faults 700 s). The clean-clone run of commit 5f2c7f3, which holds the same design, took 29 min 3 s and 149.3 CPU-minutes (146.6 user, 2.7 system; spec check 1027 s, faults 684 s), with SIGNOFF PASS on every configuration and every figure as in the run of de85e41, on 8 cores that other simulations shared for most of its time. On 2 cores that is about 90 minutes, since the tree fault's rerun then runs its samples one at a time on one core. Why the spec check took over 1000 s in the later runs against 898 s for 73036c4 is not known: the decks differ only in the lag bench's steps of msb, and a lag run costs 6.4 s as before. No run has been made to separate the two.
+
+The second input range and power-down (commit 52d945e) add 9 range-1 conversions, 2 wake-up conversions, 4 idle transients and the plate-settling row at four corners, and move the tree fault from the model's 20 samples to that row. Their clean-clone ``.ci/run`` with an empty HOME on an otherwise idle 8-core machine took 28 min 22 s and 201.6 CPU-minutes (198.8 user, 2.8 system), SIGNOFF PASS on all three configurations: the spec rows 1566 s and the seven faults 97 s, side by side, so that no fault's rerun took more than 97 s. The runs' own times, taken from their folders (wall time with eight at once, about their CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Sum
+   * - convert, range 0 at four corners, range 1 and wake-up
+     - 43
+     - 190 to 215 s, 263 to 345 s at tt with the logic's run and the model's agreement runs
+     - 149 min
+   * - model, five samples at four corners
+     - 20
+     - 112 s
+     - 37 min
+   * - idle, two ranges at tt and ff_hot
+     - 4
+     - 51 s
+     - 3.4 min
+   * - settling, four corners
+     - 4
+     - 41 s
+     - 2.7 min
+   * - flow
+     - 1
+     - 92 s
+     - 1.5 min
+   * - lag, boundary (120 samples), noise, logic
+     - 126
+     - 11 s, 0.6 s, 1 s, 0.4 s
+     - 1.9 min
+
+Every run costs about 1.7 times what the review of the sampling release measured on this machine (a conversion 93 CPU-s with eight side by side, now 162 s for the landed design and 168 s for this one, four conversions each at ss_hot side by side), so the 201.6 CPU-minutes stand against the landed design's 113.8 measured then.
+
