@@ -440,5 +440,5 @@ The second input range and power-down (commit 52d945e) add 9 range-1 conversions
      - 11 s, 0.6 s, 1 s, 0.4 s
      - 1.9 min
 
-Every run costs about 1.7 times what the review of the sampling release measured on this machine (a conversion 93 CPU-s with eight side by side, now 162 s for the landed design and 168 s for this one, four conversions each at ss_hot side by side), so the 201.6 CPU-minutes stand against the landed design's 113.8 measured then.
+Every run cost about 1.7 times what the review of the sampling release measured for the same deck (a conversion 93 CPU-s with eight side by side then, 162 s for the landed design and 168 s for this one in this session, four conversions each at ss_hot side by side), so the 201.6 CPU-minutes stand against the 113.8 that the review measured for the landed design.
 
