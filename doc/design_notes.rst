@@ -196,6 +196,9 @@ Rows
 Cost
    A conversion with the feeds, the clock gate and the preamp's pd devices must cost no more than one without them (93 CPU-seconds at tt with eight side by side), and the new rows land only after a side-by-side ``rusage all`` of the same input shows it (``make cost``). A rise is traced through the time points, the rejected points, the iterations a point and the node that limits the step, and fixed where it arises. The range-1 rows add 9 conversions (about 14 CPU-minutes), the idle rows four transients of about 1 us after the clocks stop, and the wake rows two conversions: about 22 CPU-minutes, about 11 minutes on two cores. The tree fault moves from the model's DNL (20 model samples, 923 s in series) to a row of its own on the settling of pm after an MSB step, read at the strobe at every corner within 0.25 LSB, which runs the model's settling deck alone with nominal devices (about 20 s a corner).
 
+As built
+   The design differs from the plan above in four points, each with its note below. The break-before-make is two nands of the feed cell's own transistors, with strong pull-ups and weak pull-downs, in place of kit gates and delay cells, because the kit cells cost time at every point of a conversion. The clock gate drives the latch's clock inverter and the delay chain directly. range is registered twice and the two copies compared, so a change is acted on one edge later than planned. After pd falls the first done comes at the 18th clk_sar edge. The idle transmission gates hand Vx and vxr to the boosted reset pair while it samples, and vcom is decoupled in the switch cell, to remove the nominal offset.
+
 Feed drivers of kit cells
    The first feed cell drove each pfet through a kit nand2, a buf_4 and two delay cells, and the footer through an inverter, nine kit cells a feed. With them, the clock gate and the preamp's pd devices in, one conversion at tt at 0.6569824 V had 5659 circuit equations against 4776, 10485 accepted and 3892 rejected time points against 10287 and 3791, and 53311 Newton iterations against 51321 (``make cost``). The kit cells' transistors and internal nodes, evaluated at every time point though they never switch in a conversion, were most of the rise. The break-before-make is now two nands of the cell's own transistors, with strong pull-ups and weak pull-downs, so that a feed turns off in a few ns and on over about 40 ns once the other gate has passed the nand's raised threshold, and the footer has an inverter of its own: 15 devices a feed. Run feed_switch gives at most 0.10 mA and 0.20 pC from vdd into vrefh through both feeds at a change to range 1 (ss_cold), and 0.004 mA and 0.002 pC back, besides the 2.8 to 4.3 pC that the range-0 feed's gate couples into vrefh through its overlap as it rises.
 
