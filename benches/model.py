@@ -318,7 +318,8 @@ def block_workers():
     """Threads for a sample's independent block runs, one ngspice each: several when the machine has
     cores to spare, as when signoff reruns a fault's samples one at a time, and one when it is busy,
     where overlapping runs cost CPU time and save no time. The runs' results do not depend on it."""
-    spare = (os.cpu_count() or 1) - os.getloadavg()[0]
+    # the cores that this process may use, which a pinned ci run narrows below the machine's count
+    spare = len(os.sched_getaffinity(0)) - os.getloadavg()[0]
     return BLOCK_WORKERS if spare > BLOCK_WORKERS else 1
 
 
