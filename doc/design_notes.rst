@@ -217,6 +217,9 @@ Range compared before it was registered
 Tie cell in the gate netlist
    The RTL's new constants brought a tie cell, whose unused output the synthesis leaves out of the netlist, and the netlist writer failed on its missing port. The writer now knows the tie cells' outputs.
 
+Block runs crowded on two pinned cores
+   The model bench overlaps a sample's block runs in three threads when the machine has more than three cores to spare. It counted the machine's cores, so a run pinned to two cores (``taskset -c 0,1``) on an 8-core machine still started three block runs in each of its two samples, and the convert bench's agreement runs at tt did the same beside a second conversion. It now counts the cores that its affinity allows, and runs the block runs one after another there.
+
 Power-down from time zero in the co-simulation
    A pd held high from time 0 set the synchroniser in the co-simulated logic only through the order of events at time zero. The wrapper holds pd low for the first 1 ps, so that it has a definite rising edge, as rst_n has its power-on pulse.
 
