@@ -13,14 +13,14 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n pd st
 # 30 fF on every output covers a tree's decoder (about 12 fF on a code bit) and the wire to it
 set_load 0.03 [all_outputs]
 
-# comp settles 5.5 ns (ff_hot) to 14 ns (ss_cold) ahead of the clk_sar edge that reads it
-set_input_delay -clock clk -max [expr {250 - 5.5}] [get_ports comp]
-set_input_delay -clock clk -min [expr {250 - 14}] [get_ports comp]
+# comp settles 5.1 ns (ff_hot) to 13.2 ns (ss_cold) ahead of the clk_sar edge that reads it
+set_input_delay -clock clk -max [expr {250 - 5.1}] [get_ports comp]
+set_input_delay -clock clk -min [expr {250 - 13.2}] [get_ports comp]
 
 # rst_n and start change at the falling edge of clk, 125 ns - td after clk_sar rises,
-# with td from 6.6 ns (ff_hot) to 16 ns (ss_cold)
-set_input_delay -clock clk -max [expr {125 - 6.6}] [get_ports {rst_n start}]
-set_input_delay -clock clk -min [expr {125 - 16}] [get_ports {rst_n start}]
+# with td from 6.2 ns (ff_hot) to 15.2 ns (ss_cold)
+set_input_delay -clock clk -max [expr {125 - 6.2}] [get_ports {rst_n start}]
+set_input_delay -clock clk -min [expr {125 - 15.2}] [get_ports {rst_n start}]
 
 # pd is asynchronous to clk. it sets the synchroniser at once, and its release reaches the state
 # flip-flops only through the synchroniser's two flip-flops, so none of its paths is timed.

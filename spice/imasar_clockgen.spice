@@ -8,19 +8,16 @@ xrun pd vss vss vdd vdd run sky130_fd_sc_hd__inv_1
 xgate clk run vss vss vdd vdd lclk sky130_fd_sc_hd__dlclkp_1
 
 * sar clock, clk delayed by td
-* four delay cells, each loaded by 206 ff: td from 6.6 ns at ff_hot to 16 ns at ss_cold, several
-* times the latch's decision time. a longer chain ripples on every clock edge and slows the
-* converter's transient, and an rc delay's slow ramp let the flip-flops race through
+* two delay cells, each loaded by 430 ff, then a clock buffer that gives the flip-flops a sharp edge.
+* each loaded cell's slow edge costs the converter's transient about 50 time points at every clock
+* edge, so two cells with twice the load give the same td at half that cost. an unloaded chain long
+* enough for td ripples on every edge, and an rc delay's slow ramp let the flip-flops race through
 xtd1 lclk vss vss vdd vdd td1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtdc1 td1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtdc1 td1 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 xtd2 td1 vss vss vdd vdd td2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtdc2 td2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xtd3 td2 vss vss vdd vdd td3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtdc3 td3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xtd4 td3 vss vss vdd vdd td4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtdc4 td4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtdc2 td2 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * about 30 flip-flop clock pins
-xsarclk td4 vss vss vdd vdd clk_sar sky130_fd_sc_hd__clkbuf_8
+xsarclk td2 vss vss vdd vdd clk_sar sky130_fd_sc_hd__clkbuf_8
 
 * phase delays
 * 5 stages each: at least 1 ns between phases at ff_hot
