@@ -111,7 +111,7 @@ Operating conditions
 Timing
 ------
 
-A conversion is 16 clocks. The SAR registers are clocked by clk_sar, which is clk delayed by td (6.6 ns at ff_hot to 16 ns at ss_cold). The latch decides at each rising edge of clk, and the SAR reads the decision td later.
+A conversion is 16 clocks. The SAR registers are clocked by clk_sar, which is clk delayed by td (6.2 ns at ff_hot to 15.2 ns at ss_cold). The latch decides at each rising edge of clk, and the SAR reads the decision td later.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ Clocks and simulation time
 --------------------------
 
 Converter transient too slow
-   With clk_sar delayed by a chain of 34 unloaded clkdlybuf4s50_1 cells (td 10.4 ns at ff_hot, 18.5 ns at ss_cold), one conversion at tt ran for over 20 minutes. The chain rippled on both clock edges and cost about 500 time points for each, against 5 points for 10 ns between edges. The delay is now four of the same cells, each loaded by a 10 um x 10 um MIM capacitor (run clockgen_timing: td 6.6 ns at ff_hot, 8.6 ns at tt, 16 ns at ss_cold). That is below the 10 ns of the first plan, and still several times the latch's decision time (0.8 ns at ff_hot, 1.6 ns at ss_cold).
+   With clk_sar delayed by a chain of 34 unloaded clkdlybuf4s50_1 cells (td 10.4 ns at ff_hot, 18.5 ns at ss_cold), one conversion at tt ran for over 20 minutes. The chain rippled on both clock edges and cost about 500 time points for each, against 5 points for 10 ns between edges. The delay became four of the same cells, each loaded by a 10 um x 10 um MIM capacitor (run clockgen_timing: td 6.6 ns at ff_hot, 8.6 ns at tt, 16 ns at ss_cold), and is now two cells with twice the load (see the note on the delay chain's time points). That is below the 10 ns of the first plan, and still several times the latch's decision time (0.8 ns at ff_hot, 1.6 ns at ss_cold).
 
 Flip-flops racing through on a slow clock
    A 98 kOhm res_high_po and a 206 fF MIM capacitor before an inverter gave the wanted delay, but the SAR then changed state away from its clock edges, for example sample fell at edge 3 and code bits moved at falling edges of clk_sar. The slow ramp left the flip-flops' master and slave open together. The RC delay was dropped for the loaded delay cells above, whose edges are under 3 ns, and a run of the SAR with the clock generator then gave the right sequence (sample falling at edge 5, done at edge 16).
@@ -217,6 +217,9 @@ Range compared before it was registered
 Tie cell in the gate netlist
    The RTL's new constants brought a tie cell, whose unused output the synthesis leaves out of the netlist, and the netlist writer failed on its missing port. The writer now knows the tie cells' outputs.
 
+Delay chain's time points
+   The clean-clone run of commit 52d945e cost 201.6 CPU-minutes, and a run pinned to two cores (commit 51d6687, stopped after 45 minutes) converted only the eight tt inputs in its first 28 minutes, 303 to 388 s each two at a time, so the whole run would have taken about 115 minutes, over the 90 that a 2-core CI machine allows. Counting a conversion's accepted time points by clock period (ss_hot, 0.4680176 V) gave about 250 in each high half and 238 in each low half, and of those about 110 fell 4 to 16 ns after each edge, where the four loaded delay cells of clk_sar switch one after another with slow edges. The chain is now two clkdlybuf4s50_1 cells, each loaded by 430 fF, before the clkbuf_8 that drives the flip-flops, so clk_sar's own edge stays sharp. Side by side on the same input at ss_hot the conversion took 151 s against 211 s and 8078 accepted time points against about 9900, with the same code and bit-0 margin (0.543 mV). td is 8.0 ns at tt, 15.2 ns at ss_cold and 6.2 ns at ff_hot (run clockgen_timing), still several times the latch's decision time, and the flow's constraints now take comp 5.1 ns ahead of the edge at ff_hot (setup slack 3.35 ns, hold slack 0.25 ns, run flow).
+
 Block runs crowded on two pinned cores
    The model bench overlaps a sample's block runs in three threads when the machine has more than three cores to spare. It counted the machine's cores, so a run pinned to two cores (``taskset -c 0,1``) on an 8-core machine still started three block runs in each of its two samples, and the convert bench's agreement runs at tt did the same beside a second conversion. It now counts the cores that its affinity allows, and runs the block runs one after another there.
 
@@ -249,7 +252,7 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
      - Worst tap 20 (0.94 V): time constant 20.9 ns, 0.003 LSB left on pm 200 ns after the select change, against 25 ns and 0.25 LSB. At tt 4.4 ns.
    * - clockgen_timing
      - tt, ss_cold, ff_hot
-     - td (clk rising to clk_sar rising) 8.6 ns, 16.0 ns and 6.6 ns. The gaps between rst, smp and cnv are at least 1.5 ns at ff_hot.
+     - td (clk rising to clk_sar rising) 8.0 ns, 15.2 ns and 6.2 ns with the two-cell chain (8.6 ns, 16.0 ns and 6.6 ns with four cells). At ff_low_hot 7.2 ns and at ss_high_cold 10.6 ns. The gaps between rst, smp and cnv are at least 1.5 ns at ff_hot.
    * - hold_droop
      - ff_low_hot, ff_hot
      - Vx held at 1.55 V (vin = 0, trial 512) for 2.5 us moves Vx - vxr by at most 0.006 LSB, against 0.1 LSB.
