@@ -285,7 +285,7 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
      - Bit-0 margins at reltol 1e-4 and 1e-5: 0.987 and 1.018 mV at 0.7492676 V, 0.850 and 0.881 mV at 0.0754395 V, -0.343 and -0.311 mV at 0.2819824 V, every code alike. On the schematic cells the codes at 0.7492676 V differ (see the note on the solver).
    * - edges (``make edges``)
      - ss_cold
-     - 0.983642578 V converts to 671, the ideal code, with done at the 16th clk_sar edge. Over 2.5 us the deck's settings and a 0.2 ns maximum step agree at every clk_sar edge and every latch decision.
+     - 0.983642578 V converts to 671, the ideal code, with done at the 16th clk_sar edge. Over 2.5 us the deck's settings and a 0.2 ns maximum step agree at every clk_sar edge and every latch decision. Repeated with the feeds, the clock gate and the two-cell delay chain (commit 2f0170c): 671 again, with 0.686 mV of bit-0 margin, and the two runs agree at each of the 9 clk_sar edges and every latch decision of the first 2.5 us.
    * - lag on the first release (commit 832f74e)
      - tt, ss_cold
      - Held charge behind vin: 1.60 to 2.88 ns at tt and 13.8 to 46.6 ns at ss_cold, where pm alone lagged by 1.2 to 34.8 ns (see Sampling).
