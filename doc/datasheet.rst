@@ -143,7 +143,7 @@ pd forces the converter into its idle state at once, as rst_n does, except that 
 Performance
 -----------
 
-Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit 52d945e.
+Every figure below names its bench and what it was simulated on. Schematic means transistor-level blocks with the drawn string and array extracted (capacitance only). Model means the real-number model, model/imasar_model.sv, with parameters from block runs at the same corner and sample. Five samples are five fixed mismatch seeds. The figures are from ``signoff run`` in the clean-clone CI run of commit 2f0170c.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +302,10 @@ Offset and gain are untrimmed. Offset error is the first transition's distance f
      - +0.22 LSB
      - +0.26 LSB
    * - Offset error, mean and 3 sigma of five samples
-     - -0.98 +- 3.01 LSB
-     - -0.97 +- 3.40 LSB
-     - -1.01 +- 3.25 LSB
-     - -0.96 +- 2.69 LSB
+     - +0.15 +- 7.11 LSB
+     - +0.30 +- 7.20 LSB
+     - +0.19 +- 7.20 LSB
+     - +0.14 +- 7.30 LSB
    * - Gain error, nominal devices
      - -0.35 LSB
      - -0.37 LSB
@@ -359,7 +359,7 @@ The bootstrapped switches keep the lag nearly independent of the input level, so
 .. image:: model_linearity_tt.png
    :alt: DNL and INL of the model at tt, sample 3
 
-DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 52d945e, drawn by ``scripts/plot_model.py``).
+DNL and INL of the model at tt, sample 3 (run model, tt, in the clean-clone CI run of commit 2f0170c, drawn by ``scripts/plot_model.py``).
 
 .. image:: model_spectrum_tt.png
    :alt: Spectrum of the model at tt, sample 3
@@ -407,7 +407,7 @@ imasar_cap_array: 66 units in common centroid inside a ring of dummies.
 SAR logic
 ---------
 
-rtl/imasar_sar.sv holds the conversion state, the data register, the two-flip-flop synchroniser that releases it from pd, and two registered copies of range. It is read by Yosys's own SystemVerilog reader, because the synchroniser's flip-flops have both an asynchronous set and clear. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.75 ns and a worst hold slack of 0.25 ns (run flow). pd and range are asynchronous and static inputs, and the constraints make no timing path of them. Its constraints give comp only 5.5 ns before the clk_sar edge that reads it, as at ff_hot. Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
+rtl/imasar_sar.sv holds the conversion state, the data register, the two-flip-flop synchroniser that releases it from pd, and two registered copies of range. It is read by Yosys's own SystemVerilog reader, because the synchroniser's flip-flops have both an asynchronous set and clear. Through the kit's stock OpenROAD flow with a 250 ns clock, the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5 % derate, it routes with no violation, with a worst setup slack of 3.35 ns and a worst hold slack of 0.25 ns (run flow). pd and range are asynchronous and static inputs, and the constraints make no timing path of them. Its constraints give comp only 5.1 ns before the clk_sar edge that reads it, as at ff_hot. Its testbench around the model passes every case with no failure, and its reset test in Icarus finds no unknown output (run logic).
 
 Changes from the published design
 ---------------------------------

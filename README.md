@@ -29,7 +29,7 @@ Each string hangs from a feed cell that selects the full scale: vrefh (range 0, 
 
 ## Results
 
-The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit 52d945e, 28 min 22 s and 201.6 CPU-minutes on an otherwise idle 8-core machine, SIGNOFF PASS on every configuration), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
+The string and the capacitor array are drawn by klayout.db scripts in layout/ and signed off as analog cells, and every bench that includes them simulates their extracted netlists (capacitance only). The other blocks are transistor-level schematics in spice/. In the convert bench the SAR logic runs as rtl/imasar_sar.sv in Icarus inside the ngspice transient, while the clock generator, the trees' predecode and every analog block stay on transistors, and the logic's own supply current comes from a transistor run of its synthesised gate netlist. The real-number model, model/imasar_model.sv, takes its parameters from block runs at the same corner and sample (taps, plate weights, comparator offset, plate settling, sampling delay, comparator and kT/C noise) and runs a code-density ramp and a 1024-point sine in Icarus. The reference manual is [doc/datasheet.rst](doc/datasheet.rst). The figures below come from `signoff run` in one clean-clone run of `.ci/run` (commit 2f0170c, SIGNOFF PASS on every configuration; its time and that of a run on two cores are in the design notes), and each names its bench and whether it comes from the schematic, the extracted layout or the model.
 
 | Figure (limit of the specification) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The string and the capacitor array are drawn by klayout.db scripts in layout/ an
 | SNDR, near-Nyquist sine, worst of five samples (58 dB, stretch) | 60.7 dB | 60.9 dB | 60.2 dB | 60.2 dB | model |
 | failures of the SAR testbench around the model (0) | 0 | | | | logic, RTL and model in Icarus |
 | unknown SAR outputs after reset (0) | 0 | | | | logic, RTL in Icarus |
-| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.75 ns, 0.25 ns | | | | flow, the kit's stock OpenROAD flow |
+| route violations, setup and hold slack at slow and fast with a 5% derate (0, 0 ns, 0 ns) | 0, 3.35 ns, 0.25 ns | | | | flow, the kit's stock OpenROAD flow |
 
 The project's own rows, from the same run. The sampling network's come from the bench lag (schematic switches and preamp, extracted array, ramps of 0.59 V/us through 1 kOhm at five levels from 0.1 to 1.4 V), the range-1 and wake-up rows from convert and the idle rows from idle (schematic, with extracted string and array, and the SAR's gate netlist on transistors in idle):
 
@@ -68,7 +68,7 @@ The drawn cells carry rows of their own, which the project sets:
 | imasar_string | largest difference between the drawn steps' wiring and contact resistance (0.02 LSB) | 0.000 LSB | | | 47,549 um2 | 392 fF | string_steps, drawn layout |
 | imasar_cap_array | LSB weight against 1/32 of the MSB weight, from Vx - vxr (0.1 LSB) | -0.011 LSB | -0.009 LSB | -0.013 LSB | 3,979 um2 | 287 fF | array_ratio, extracted |
 
-With nominal devices the first transition lies 0.21 to 0.26 LSB above its ideal place at every corner (`offset_static_lsb` of `signoff sim signoff/imasar.toml model --samples 0`), so every code-centre input keeps at least 0.24 LSB. Seven planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (plate settling), data loaded while the code holds the bit-0 trial and the pd synchroniser moved from the asynchronous clear to a synchronous abandon (logic failures), the boost capacitor's bottom plate pulled down on the wrong phase (held-charge lag), and the range-1 feed drawn at the minimum length, which leaks from vdd into vrefh (idle current at ff_hot). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 52d945e, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
+With nominal devices the first transition lies 0.21 to 0.26 LSB above its ideal place at every corner (`offset_static_lsb` of `signoff sim signoff/imasar.toml model --samples 0`), so every code-centre input keeps at least 0.24 LSB. Seven planted faults are caught: the preamp pair drawn too long (comparator noise), a pl strap beside Vx in the array's layout (boundary step), a tree pfet drawn at a tenth of its width (plate settling), data loaded while the code holds the bit-0 trial and the pd synchroniser moved from the asynchronous clear to a synchronous abandon (logic failures), the boost capacitor's bottom plate pulled down on the wrong phase (held-charge lag), and the range-1 feed drawn at the minimum length, which leaks from vdd into vrefh (idle current at ff_hot). The figure below is one conversion of 0.6569824 V (code 448) at tt from the convert bench in the clean-clone CI run of commit 2f0170c, drawn by `scripts/plot_convert.py`: pm rests on the tap of code 512 in the idle state until the input switch closes at clk_sar edge 1 (see the datasheet's timing table), and follows vin until sampling ends at edge 5. The model's DNL and INL, its spectra and the two layouts are in the datasheet.
 
 ![One conversion at tt](doc/convert_tt.png)
 
