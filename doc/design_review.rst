@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R37 to R43 are not used: they numbered an earlier review of the same plan whose record could not be read here, and the plan was read again in full for R30 to R36. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -269,5 +269,5 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The CPU budget was a ceiling on 8 cores that nothing summed, and a conversion with the modes' devices once cost 1.4 times as much for an unknown cause.
      - major
      - The budget is a clean-clone run within 80 minutes on two cores, summed in the design notes, and a conversion with the modes' devices costs the same as without them.
-     - ``make cost`` side by side (design notes), and the clean-clone CI runs' times.
+     - ``make cost`` side by side (design notes), and the clean-clone CI runs' times: pinned to two cores, 79 min 1 s and 154.3 CPU-minutes with SIGNOFF PASS (design notes, Simulation time).
      - done
