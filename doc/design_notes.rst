@@ -335,7 +335,7 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
 Simulation time
 ---------------
 
-CI has 120 minutes and its machine can have as few as 2 cores, so everything that CI runs must fit in about 200 CPU-minutes. The figures below are user plus system time. ngspice's own split comes from ``rusage all`` at the end of the convert deck's ``.control``. The others are the CPU time of one ``signoff sim`` command, measured while other runs shared the machine, which moved them by up to 25%.
+CI has 120 minutes and its machine can have as few as 2 cores, so a clean-clone run is planned within 80 minutes pinned to two cores, 90 at the most, and every fault's row within 3 minutes on one core. The figures below are user plus system time. ngspice's own split comes from ``rusage all`` at the end of the convert deck's ``.control``. The others are the CPU time of one ``signoff sim`` command, measured while other runs shared the machine, which moved them by up to 25%.
 
 .. list-table::
    :header-rows: 1
