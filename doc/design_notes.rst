@@ -226,6 +226,60 @@ Block runs crowded on two pinned cores
 Power-down from time zero in the co-simulation
    A pd held high from time 0 set the synchroniser in the co-simulated logic only through the order of events at time zero. The wrapper holds pd low for the first 1 ps, so that it has a definite rising edge, as rst_n has its power-on pulse.
 
+Boundary calibration
+--------------------
+
+This section is the plan for the calibration of the boundary step, written before any of it is built and read by a reviewer who had only the specification, this plan and the paragraph that asks for it (findings R49 onwards in ``doc/design_review.rst``).
+
+Principle
+   The boundary error of MSB step k is e_k = (wm S_M(k) - wl S_L) / L in LSB, where S_M(k) is segment k of the MSB string, S_L the whole span of the LSB string (t0 to t32), wm and wl the two plates' weights at vx - vxr, and L = wl S_L / 32 the LSB at vx - vxr. Its common part, the mean e over the 31 steps, comes from the capacitor ratio and the two strings' spans and moves every boundary alike. The rest is each segment's own mismatch, about 0.02 LSB rms, and stays. The calibration measures e with the converter's own DAC and comparator, and sets a trim t so that e + t d is within half a trim step d of zero.
+
+Trim element
+   The trim adds capacitance between pm and vx (t > 0) or between pm and vxr (t < 0), so that it acts on every MSB step alike and on nothing that pl does. A capacitance C moves every boundary by C / Cu LSB, where Cu = 26.6 fF is the LSB plate, so a step of d = 0.016 LSB is 0.43 fF. That is below the kit's smallest capacitor (the 1.8 um x 1.8 um vertical parallel-plate capacitor, 0.78 fF, which would give 0.029 LSB). A bridge capacitor that divides a larger unit needs a floating node with its own reset switch, and a series resistor in the LSB string can only shorten S_L. The trim units are therefore metal fingers drawn into the array cell beside vx and vxr, identical in every group, and they reach the benches through the array's extraction as its wiring capacitance does. Each side has six binary groups of 1, 2, 4, 8, 16 and 32 units (27 fF), and each group's bottom plate leaves the array as a port. In imasar_switches a transmission gate for each group sets its bottom plate on pm or on vrefl, sized for that group alone (14 fF at most against pm's 851 fF). Unselected groups rest on vrefl. Both sides carry the same 27 fF, so vx and vxr stay matched, and at trim code 0 the only change from the uncalibrated converter is 1.5 % more capacitance on each top plate, which raises the input-referred comparator noise and offset by 1.5 %.
+
+Trim register
+   The trim register is 7 bits, two's complement, and reset to 0 by rst_n alone. Its value t selects |t| units on the side given by its sign, and in a conversion those units follow pm in every phase. The calibration loads at most +-31 (+-0.50 LSB of boundary), where the LSB's weight within an MSB segment moves by 31/32 of 0.5 LSB, 0.48 LSB at the top of the segment, which bounds the gain change at 0.48 LSB. The measurement uses the full +-63.
+
+Calibration switches
+   Two are added to imasar_switches. A transmission gate from the LSB string's t32 to pl, with pl's tree gate held open meanwhile, because the LSB tree reaches t31 only (top). And a calibration sampling mode (calm), in which the clock generator holds the input switch and pl's vrefl switch open and keeps the tree gates closed while sample and track run as in a conversion, so that the bootstrapped reset pair sets the sampling instant exactly as in a conversion while pm and pl sit on taps that the code chooses. The offset that the calibration sees is then the conversion's own.
+
+Measurement
+   Each decision of the calibration samples the DAC in one state and compares it in another, and the comparator fires on D + o + n, where D is the change of vx - vxr in LSB, o the offset (about 2.4 LSB rms over samples, from the five-sample figure of the model bench) and n the comparator and kT/C noise (0.15 LSB rms at ss_hot). Three configurations are used, with an integer n0 and trim codes u and t:
+
+   - O (offset): pm on tap 1 in both phases, pl from t(32 - n0) to t32 if n0 >= 0 and from t32 to t(32 + n0) if n0 < 0, and u units on vrefl while sampling and on pm while comparing. D = n0 + u d, because pm's tap 1 lies one segment above vrefl, so a unit moved onto it weighs what it does on an MSB step.
+   - P (step down, used when n0 <= 0): sample pm on tap k + 1 and pl on t0, compare pm on tap k and pl on t(32 + n0), with trim t following pm. D = n0 - e_k - t d.
+   - M (step up, used when n0 > 0): sample pm on tap k and pl on t(32 - n0), compare pm on tap k + 1 and pl on t0, with trim t following pm. D = n0 + e_k + t d.
+
+   O uses the same top n0 segments of the LSB string as P or M, so the integer parts cancel exactly. With u_O and t_P (or t_M) the codes at which each configuration's decisions split evenly, o + n0 = -u_O d and the nulls give e = -(u_O + t_P) d, or e = (u_O - t_M) d. The trim that nulls the mean step is t = u_O + t_P after P and t = t_M - u_O after M, in units of the same fingers in both measurements, so an error in d scales only the fine part. The comparator's offset cancels in the difference, whatever its sign or size within +-31 LSB. Both sides of the bank serve as the fine ramp: u > 0 and t > 0 use the vx side, u < 0 and t < 0 the vxr side.
+
+Noise
+   A configuration's null is tracked by moving its code one unit after each decision, toward the side that the decision asks for, and the null is taken as the mean code over 2048 decisions after 64 decisions of settling. With d = 0.016 LSB much finer than the noise, the mean of a tracking loop has an error of about 1.25 n / sqrt(N), 0.0041 LSB for each of the two configurations, and 0.0059 LSB rms for their sum. The trim's rounding adds d / sqrt(12) = 0.0046 LSB rms, so the common part is set within 0.0075 LSB rms. In P and M the step k advances at every decision, cycling through the 31 steps, so the mean code is the mean over steps, and each step's own spread (about 1.3 units rms) acts as more noise in the loop. These figures come from the tracking loop's own statistics, and the model's Monte Carlo of the whole sequence (see Model) is the check on them.
+
+Sequence
+   cal is a static input, registered twice as range is. A calibration is requested when the registered cal rises, or is high at the first clk_sar edge after reset or power-down, so that cal tied high calibrates after every reset and wake-up. The request waits until no conversion is running: at once when start is low, after the running conversion's done when start is high. While it runs, start is ignored and the output calibrating is high. Its steps are:
+
+   1. A binary search for n0 in -32 to 31 with configuration O and u = 0, 6 decisions.
+   2. Tracking of u in O from 0, 64 decisions, then 2048 decisions summed.
+   3. Tracking of t in P if n0 <= 0, or in M if n0 > 0, from -u (P) or u (M), 64 decisions, then 2048 decisions summed, with k cycling through 0 to 30.
+   4. The trim t = round((sum of u + sum of t_P) / 2048) after P, or round((sum of t_M - sum of u) / 2048) after M, limited to +-31, is written to the trim register, and data takes it as a 10-bit two's complement value when calibrating falls.
+
+   If start is still high, conversions resume with sampling on the next edge. pd abandons a calibration at once, as it does a conversion, and leaves the trim register as it was. So does a change of range, after which the request stands and the calibration starts again.
+
+Time
+   Every decision is one calibration sampling of three clk_sar periods, as the conversion's sampling phase with the reset pair's bootstrap recharging between, and one compare period, 1 us at 4 MHz. 6 + 2 x 2112 decisions take 4.2 ms, within the 20 ms allowed.
+
+Logic
+   The sequence is a module beside the conversion logic, imasar_cal, and shares the code register, which drives the trees in both modes. New outputs to the core: calm, top, the six group selects of each side and follow (low in O, where the selected units rest on vrefl while sampling). The clock generator takes calm. The sums are 18-bit accumulators and the counters fit in 12 bits. It goes through the same stock flow in the same clock domain. The testbench around the model gains calibrations with known boundary errors of either sign and offsets of either sign, with trims that land at both ends of the range, cal raised during a conversion with start high, cal raised with start low, pd during each step of a calibration, and a range change during one.
+
+Model
+   The model gains the trim's units on both sides, with weights from the charge transfer of the extracted array, the top switch and the calibration sampling mode, as the same equation with the sampled state in place of vin. The model bench runs the whole sequence in Icarus with each sample's parameters, offset and noise, prints the chosen code and the calibrated DNL, and its 20 samples at four corners check the noise figure above.
+
+Row
+   The worst boundary step after calibration, mean plus 3 sigma of 30 samples, at every corner on the extracted strings and array, within 0.12 LSB, a row of the project's own from a command bench, trim_search. For each sample it takes the taps and every plate's and group's weight from the boundary bench's runs, the offset from DC runs of that sample's preamp and of the latch's input pair, and the noise from the corner's .noise figure. It then runs the logic's own calibration in Icarus through the model with that sample's parameters, offset and noise, and applies the code that comes out. The uncalibrated boundary row stays as it is. Its cost must stay near the boundary bench's: about 17 s for 30 samples at ss_cold, plus about 0.5 s a sample for the DC runs and one Icarus run a corner for all 30 samples, about 40 s a corner, so that a fault's rerun of the row takes under 3 minutes on one core.
+
+Fault
+   The calibration's sign slip: the logic writes u_O - t_P, the two measurements added with the wrong sign, which leaves the trim off by about twice the offset's fractional part and fails the calibrated row.
+
 Runs outside CI
 ---------------
 
