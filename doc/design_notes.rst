@@ -229,56 +229,109 @@ Power-down from time zero in the co-simulation
 Boundary calibration
 --------------------
 
-This section is the plan for the calibration of the boundary step, written before any of it is built and read by a reviewer who had only the specification, this plan and the paragraph that asks for it (findings R49 onwards in ``doc/design_review.rst``).
+This section is the plan for the calibration of the boundary step, written before any of it is built, read by a reviewer who had only the specification, this plan and the paragraph that asks for it, and revised for the findings R49 to R61 in ``doc/design_review.rst``.
 
 Principle
-   The boundary error of MSB step k is e_k = (wm S_M(k) - wl S_L) / L in LSB, where S_M(k) is segment k of the MSB string, S_L the whole span of the LSB string (t0 to t32), wm and wl the two plates' weights at vx - vxr, and L = wl S_L / 32 the LSB at vx - vxr. Its common part, the mean e over the 31 steps, comes from the capacitor ratio and the two strings' spans and moves every boundary alike. The rest is each segment's own mismatch, about 0.02 LSB rms, and stays. The calibration measures e with the converter's own DAC and comparator, and sets a trim t so that e + t d is within half a trim step d of zero.
+   The boundary error of MSB step k is e_k = (wm S_M(k) - wl S_L) / L in LSB, where S_M(k) is segment k of the MSB string, S_L the whole span of the LSB string (t0 to t32), wm and wl the two plates' weights at vx - vxr, and L = wl S_L / 32 the LSB at vx - vxr. Its common part, the mean e over the 31 steps, comes from the capacitor ratio and the two strings' spans and moves every boundary alike. The rest is each segment's own mismatch, about 0.02 LSB rms, and stays. The calibration measures e with the converter's own DAC and comparator, and sets a trim t so that e + t d is within half a trim step d of zero. Both parts of e are ratios of like elements fed from the same references, so one trim serves both ranges.
 
 Trim element
-   The trim adds capacitance between pm and vx (t > 0) or between pm and vxr (t < 0), so that it acts on every MSB step alike and on nothing that pl does. A capacitance C moves every boundary by C / Cu LSB, where Cu = 26.6 fF is the LSB plate, so a step of d = 0.016 LSB is 0.43 fF. That is below the kit's smallest capacitor (the 1.8 um x 1.8 um vertical parallel-plate capacitor, 0.78 fF, which would give 0.029 LSB). A bridge capacitor that divides a larger unit needs a floating node with its own reset switch, and a series resistor in the LSB string can only shorten S_L. The trim units are therefore metal fingers drawn into the array cell beside vx and vxr, identical in every group, and they reach the benches through the array's extraction as its wiring capacitance does. Each side has six binary groups of 1, 2, 4, 8, 16 and 32 units (27 fF), and each group's bottom plate leaves the array as a port. In imasar_switches a transmission gate for each group sets its bottom plate on pm or on vrefl, sized for that group alone (14 fF at most against pm's 851 fF). Unselected groups rest on vrefl. Both sides carry the same 27 fF, so vx and vxr stay matched, and at trim code 0 the only change from the uncalibrated converter is 1.5 % more capacitance on each top plate, which raises the input-referred comparator noise and offset by 1.5 %.
+   The trim adds capacitance between pm and vx (t > 0) or between pm and vxr (t < 0), so that it acts on every MSB step alike and on nothing that pl does. A capacitance C moves every boundary by C / Cu LSB, where Cu = 26.6 fF is the LSB plate, so a step of d = 0.016 LSB is 0.43 fF. The kit's smallest capacitor, the 1.8 um x 1.8 um vertical parallel-plate capacitor of 0.78 fF, would give 0.029 LSB. A bridge capacitor that divides a larger unit needs a floating node with a reset switch of its own, a larger Cu would slow the plates' settling, which has little margin at ss_cold, and a series resistor in the LSB string can only shorten S_L. The trim units are therefore metal fingers drawn into the array cell beside vx and vxr, and they reach the benches through the array's extraction, as its wiring capacitance does. This is the one element of the converter that is not a kit device, and LVS does not see it, so the array's configuration gains a bench that extracts each group's capacitance to vx and to vxr and checks the binary ratios within 0.25 unit and the two sides' units within 0.5 %. Each side has six binary groups of 1, 2, 4, 8, 16 and 32 identical fingers (27 fF), and each group's bottom plate leaves the array as a port on a route shielded from vx and vxr. In imasar_switches each group has a break-before-make pair of transmission gates to pm and to vrefl, sized for that group alone (14 fF at most against pm's 851 fF). Unselected groups rest on vrefl. Both sides carry the same 27 fF, so vx and vxr stay matched, and at trim code 0 the only change from the uncalibrated converter is 3.1 % more capacitance on each top plate (27 fF on 878 fF), which raises the input-referred comparator noise and offset by 3.1 %.
 
 Trim register
-   The trim register is 7 bits, two's complement, and reset to 0 by rst_n alone. Its value t selects |t| units on the side given by its sign, and in a conversion those units follow pm in every phase. The calibration loads at most +-31 (+-0.50 LSB of boundary), where the LSB's weight within an MSB segment moves by 31/32 of 0.5 LSB, 0.48 LSB at the top of the segment, which bounds the gain change at 0.48 LSB. The measurement uses the full +-63.
+   The trim register is 7 bits, two's complement, and reset to 0 by rst_n alone. Its value t selects as many units as its magnitude, on the side given by its sign, and in a conversion those units follow pm in every phase. The calibration loads at most +-28, 0.45 LSB of boundary at the nominal d, where the LSB's weight within an MSB segment moves by 31/32 of that, so the gain changes by at most 0.44 LSB. Both limits hold for a unit from 11 % light to 14 % heavy. The measurement uses the range -63 to +63 and saturates there, never reaching -64.
 
 Calibration switches
-   Two are added to imasar_switches. A transmission gate from the LSB string's t32 to pl, with pl's tree gate held open meanwhile, because the LSB tree reaches t31 only (top). And a calibration sampling mode (calm), in which the clock generator holds the input switch and pl's vrefl switch open and keeps the tree gates closed while sample and track run as in a conversion, so that the bootstrapped reset pair sets the sampling instant exactly as in a conversion while pm and pl sit on taps that the code chooses. The offset that the calibration sees is then the conversion's own.
+   Two are added to imasar_switches. A transmission gate takes pl to the LSB string's t32 port, which the string cell takes at the same point of its end link as every other tap, so that the reference wiring beyond it is not in the measured span. It and pl's tree gate form a break-before-make pair, because the tree reaches t31 only. In calibration sampling (calm) the clock generator holds the input switch and pl's vrefl switch open and keeps the tree gates closed while sample and track run as in a conversion, so that the bootstrapped reset pair sets the sampling instant exactly as in a conversion while pm and pl sit on taps that the code chooses. The offset that the calibration sees is then the conversion's own.
 
 Measurement
-   Each decision of the calibration samples the DAC in one state and compares it in another, and the comparator fires on D + o + n, where D is the change of vx - vxr in LSB, o the offset (about 2.4 LSB rms over samples, from the five-sample figure of the model bench) and n the comparator and kT/C noise (0.15 LSB rms at ss_hot). Three configurations are used, with an integer n0 and trim codes u and t:
+   Each decision samples the DAC in one state and compares it in another, and the comparator fires on D + o + n, where D is the change of vx - vxr in LSB, o the offset (about 2.4 LSB rms over samples, from the five-sample figure of the model bench, larger than the earlier estimate of 2 LSB at 3 sigma) and n the comparator and kT/C noise (0.15 LSB rms at ss_hot). Three configurations are used, with an integer n0 and codes u and t:
 
-   - O (offset): pm on tap 1 in both phases, pl from t(32 - n0) to t32 if n0 >= 0 and from t32 to t(32 + n0) if n0 < 0, and u units on vrefl while sampling and on pm while comparing. D = n0 + u d, because pm's tap 1 lies one segment above vrefl, so a unit moved onto it weighs what it does on an MSB step.
-   - P (step down, used when n0 <= 0): sample pm on tap k + 1 and pl on t0, compare pm on tap k and pl on t(32 + n0), with trim t following pm. D = n0 - e_k - t d.
-   - M (step up, used when n0 > 0): sample pm on tap k and pl on t(32 - n0), compare pm on tap k + 1 and pl on t0, with trim t following pm. D = n0 + e_k + t d.
+   .. list-table::
+      :header-rows: 1
 
-   O uses the same top n0 segments of the LSB string as P or M, so the integer parts cancel exactly. With u_O and t_P (or t_M) the codes at which each configuration's decisions split evenly, o + n0 = -u_O d and the nulls give e = -(u_O + t_P) d, or e = (u_O - t_M) d. The trim that nulls the mean step is t = u_O + t_P after P and t = t_M - u_O after M, in units of the same fingers in both measurements, so an error in d scales only the fine part. The comparator's offset cancels in the difference, whatever its sign or size within +-31 LSB. Both sides of the bank serve as the fine ramp: u > 0 and t > 0 use the vx side, u < 0 and t < 0 the vxr side.
+      * - Configuration
+        - Sampled
+        - Compared
+        - D
+        - Used
+      * - O, offset
+        - pm on tap 1, pl on t(32 - n0) or t32, u units on vrefl
+        - pm on tap 1, pl on t32 or t(32 + n0), u units on pm
+        - n0 + u d
+        - search, and before M
+      * - O', offset inverted
+        - as O, with u units on pm
+        - as O, with u units on vrefl
+        - n0 - u d
+        - before P
+      * - P, step down
+        - pm on tap k + 1, pl on t0, t following pm
+        - pm on tap k, pl on t(32 + n0)
+        - n0 - e_k - t d
+        - n0 <= 0
+      * - M, step up
+        - pm on tap k, pl on t(32 - n0), t following pm
+        - pm on tap k + 1, pl on t0
+        - n0 + e_k + t d
+        - n0 > 0
+
+   In O and O' pl moves over the same top segments of the LSB string, as many as the magnitude of n0, as in the P or M that follows, so the integer parts cancel exactly, and pm's tap 1 lies one segment above vrefl, so a unit moved onto it weighs what it does on an MSB step. With u_O and t_P (or t_M) the codes at which each configuration's decisions split evenly, O' and P give e = (u_O - t_P) d, and O and M give e = (u_O - t_M) d. The trim that nulls the mean step is t = t_P - u_O or t = t_M - u_O. u_O and the loop's code then lie on the same side of the bank, so a difference between the two sides' unit weights does not enter. The comparator's offset cancels in the difference, whatever its sign or size within the search's +-32 LSB.
+
+   Each configuration's loop moves its code one unit after every decision toward its null:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Loop
+        - Comparator fires (D + o + n > 0)
+        - Code
+      * - u in O
+        - D too large
+        - u - 1
+      * - u in O'
+        - D too large
+        - u + 1
+      * - t in P
+        - D too large
+        - t + 1
+      * - t in M
+        - D too large
+        - t - 1
+
+Timing of a decision
+   The sampled state (code, top, group selects and follow) is loaded at the start of sampling and held one clk_sar period after the edge that ends it, so that the reset pair has opened and vx and vxr float before any tap or group moves. The compared state is loaded at the next edge, and the comparator decides on the edge after it. A decision then takes five periods: three of calibration sampling, in which the reset pair's bootstrap recharges as between conversions, one of hold and one of compare, 1.25 us at 4 MHz. A transistor transient at ss_cold and ff_hot shows the sequence of one O and one P decision with every switch's edges.
 
 Noise
-   A configuration's null is tracked by moving its code one unit after each decision, toward the side that the decision asks for, and the null is taken as the mean code over 2048 decisions after 64 decisions of settling. With d = 0.016 LSB much finer than the noise, the mean of a tracking loop has an error of about 1.25 n / sqrt(N), 0.0041 LSB for each of the two configurations, and 0.0059 LSB rms for their sum. The trim's rounding adds d / sqrt(12) = 0.0046 LSB rms, so the common part is set within 0.0075 LSB rms. In P and M the step k advances at every decision, cycling through the 31 steps, so the mean code is the mean over steps, and each step's own spread (about 1.3 units rms) acts as more noise in the loop. These figures come from the tracking loop's own statistics, and the model's Monte Carlo of the whole sequence (see Model) is the check on them.
+   A loop's null is taken as the mean code over 2048 decisions after 64 decisions of settling. With d = 0.016 LSB much finer than the noise, the mean of a sign-sign tracking loop has an error of about 1.25 n / sqrt(N), 0.0041 LSB for each of the two loops and 0.0059 LSB rms for their difference. The trim's rounding adds d / sqrt(12) = 0.0046 LSB rms, so the common part is set within 0.0077 LSB rms (a Monte Carlo of the loops at review). In P and M the step k advances at every decision, cycling through the 31 steps, so the mean code is the mean over steps, and each step's own spread (about 1.3 units rms) acts as more noise in the loop. The 0.01 LSB target holds up to 0.22 LSB rms of decision noise, against 0.15 LSB at the worst corner.
 
 Sequence
-   cal is a static input, registered twice as range is. A calibration is requested when the registered cal rises, or is high at the first clk_sar edge after reset or power-down, so that cal tied high calibrates after every reset and wake-up. The request waits until no conversion is running: at once when start is low, after the running conversion's done when start is high. While it runs, start is ignored and the output calibrating is high. Its steps are:
+   cal is a static input, registered twice as range is. A calibration is requested when the registered cal rises, or is high at the first clk_sar edge after reset or power-down, so that cal tied high calibrates after every reset and wake-up. A request is taken when the conversion logic is idle, at the edge 0 that ends a conversion when start is high, and before a conversion that start would begin on the same edge. cal falling during a calibration changes nothing. While it runs, start is ignored, and the output calibrating is high. Its steps are:
 
-   1. A binary search for n0 in -32 to 31 with configuration O and u = 0, 6 decisions.
-   2. Tracking of u in O from 0, 64 decisions, then 2048 decisions summed.
-   3. Tracking of t in P if n0 <= 0, or in M if n0 > 0, from -u (P) or u (M), 64 decisions, then 2048 decisions summed, with k cycling through 0 to 30.
-   4. The trim t = round((sum of u + sum of t_P) / 2048) after P, or round((sum of t_M - sum of u) / 2048) after M, limited to +-31, is written to the trim register, and data takes it as a 10-bit two's complement value when calibrating falls.
+   1. A binary search for n0 in -32 to 31 with configuration O and u = -31, 6 decisions, which leaves o + n0 within half an LSB of zero.
+   2. Tracking of u in O' if n0 <= 0, or in O if n0 > 0, from 0, 64 decisions, then 2048 decisions summed.
+   3. Tracking of t in P or M from u, 64 decisions, then 2048 decisions summed, with k cycling through 0 to 30.
+   4. If either loop's mean lies within four units of a rail, n0 is stepped by one toward the other side and steps 2 and 3 run once more.
+   5. The trim t = round((sum of t - sum of u) / 2048), limited to +-28, is written to the trim register. data takes it in data[6:0], two's complement, with data[9] set if the trim was limited, a loop's mean was still at a rail after the retry, or n0 was at the end of its range, and done rises for one clock while calibrating is still high. calibrating falls on the next edge.
 
-   If start is still high, conversions resume with sampling on the next edge. pd abandons a calibration at once, as it does a conversion, and leaves the trim register as it was. So does a change of range, after which the request stands and the calibration starts again.
+   If start is still high, conversions resume with sampling on the next edge. pd abandons a calibration at once, as it does a conversion, without done, and the trim register and data keep their values, so the groups return to the register's selection. A change of range also abandons it, because the LSB's size changes between its measurements, and the request stands, so the calibration starts again. The trim is kept over later changes of range.
 
 Time
-   Every decision is one calibration sampling of three clk_sar periods, as the conversion's sampling phase with the reset pair's bootstrap recharging between, and one compare period, 1 us at 4 MHz. 6 + 2 x 2112 decisions take 4.2 ms, within the 20 ms allowed.
+   6 + 2 x 2112 decisions of 1.25 us take 5.3 ms, and with the retry of step 4 10.6 ms, within the 20 ms allowed.
 
 Logic
-   The sequence is a module beside the conversion logic, imasar_cal, and shares the code register, which drives the trees in both modes. New outputs to the core: calm, top, the six group selects of each side and follow (low in O, where the selected units rest on vrefl while sampling). The clock generator takes calm. The sums are 18-bit accumulators and the counters fit in 12 bits. It goes through the same stock flow in the same clock domain. The testbench around the model gains calibrations with known boundary errors of either sign and offsets of either sign, with trims that land at both ends of the range, cal raised during a conversion with start high, cal raised with start low, pd during each step of a calibration, and a range change during one.
+   The sequence is a module beside the conversion logic, imasar_cal, and shares the code register, which drives the trees in both modes. New outputs to the core: calm, top, the six group selects of each side and follow, which is low in O and O' so that the selected units move between the phases. The clock generator takes calm. The sums are 18-bit accumulators and the counters fit in 12 bits. It goes through the same stock flow in the same clock domain. The testbench around the model gains calibrations with known boundary errors of either sign up to +-0.6 LSB, offsets of either sign, small (n0 = 0) and large (+7.3 and -6.8 LSB), with trims at both ends of the range and the retry, cal raised during a conversion with start high and with start low, pd during each step of a calibration, and a range change during one.
 
 Model
-   The model gains the trim's units on both sides, with weights from the charge transfer of the extracted array, the top switch and the calibration sampling mode, as the same equation with the sampled state in place of vin. The model bench runs the whole sequence in Icarus with each sample's parameters, offset and noise, prints the chosen code and the calibrated DNL, and its 20 samples at four corners check the noise figure above.
+   The model gains the trim's units on both sides, with weights from the charge transfer of the extracted array, the top switch and the calibration sampling mode, as the same equation with the sampled state in place of vin. The model bench runs the whole sequence in Icarus with each sample's parameters, offset and noise, prints the chosen code, the flag and the calibrated DNL, and its 20 samples at four corners check the noise figure above.
 
 Row
-   The worst boundary step after calibration, mean plus 3 sigma of 30 samples, at every corner on the extracted strings and array, within 0.12 LSB, a row of the project's own from a command bench, trim_search. For each sample it takes the taps and every plate's and group's weight from the boundary bench's runs, the offset from DC runs of that sample's preamp and of the latch's input pair, and the noise from the corner's .noise figure. It then runs the logic's own calibration in Icarus through the model with that sample's parameters, offset and noise, and applies the code that comes out. The uncalibrated boundary row stays as it is. Its cost must stay near the boundary bench's: about 17 s for 30 samples at ss_cold, plus about 0.5 s a sample for the DC runs and one Icarus run a corner for all 30 samples, about 40 s a corner, so that a fault's rerun of the row takes under 3 minutes on one core.
+   The worst boundary step after calibration, mean plus 3 sigma of 30 samples, at every corner on the extracted strings and array, within 0.12 LSB, a row of the project's own from a command bench, trim_search. For each sample it takes the taps and every plate's and group's weight from the boundary bench's runs, the offset from DC runs of that sample's preamp and of the latch's input pair, and the noise from the corner's .noise figure. It then runs the logic's own calibration in Icarus through the model with that sample's parameters, offset and noise, and applies the code that comes out. The uncalibrated boundary row stays as it is. A Monte Carlo of the sequence at review, with the centred search and the retry, gave a median of 0.078 LSB for the row's statistic, and no set of 30 samples above 0.12 LSB with d 15 % light. Its cost must stay near the boundary bench's: about 17 s for 30 samples at ss_cold, plus about 0.5 s a sample for the DC runs and one Icarus run a corner for all 30 samples, about 40 s a corner, so that a fault's rerun of the row takes under 3 minutes on one core.
+
+Runs outside CI
+   Two transistor runs check what the row's DC offset cannot show. The O and P nulls with pm sampled on tap 1 and on tap 16 agree within 0.005 LSB, so that the reset pair's injection does not depend on the tap. And vx's charge after a decision does not depend on that decision within 0.01 LSB, so that a conversion, which decides its boundary codes after opposite bit histories, sees the step that the calibration measured.
 
 Fault
-   The calibration's sign slip: the logic writes u_O - t_P, the two measurements added with the wrong sign, which leaves the trim off by about twice the offset's fractional part and fails the calibrated row.
+   The calibration's sign slip: the logic writes t + u, the two measurements added, which leaves the trim off by twice the offset's fractional part, up to the limit of +-28. A slip of this kind failed the row in every set of 30 samples in the review's Monte Carlo.
 
 Runs outside CI
 ---------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R37 to R43 are not used: they numbered an earlier review of the same plan whose record could not be read here, and the plan was read again in full for R30 to R36. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R37 to R43 are not used: they numbered an earlier review of the same plan whose record could not be read here, and the plan was read again in full for R30 to R36. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. R49 to R61 come from a reading of the plan for the boundary calibration by a reviewer who had only the specification, the plan and the request for it, with Monte Carlo models of the sequence of the reviewer's own. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,81 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The budget is a clean-clone run within 80 minutes on two cores, summed in the design notes, and a conversion with the modes' devices costs the same as without them.
      - ``make cost`` side by side (design notes), and the clean-clone CI runs' times: pinned to two cores, 79 min 1 s and 154.3 CPU-minutes with SIGNOFF PASS (design notes, Simulation time).
      - done
+   * - R49
+     - The binary search for the offset's integer left its fraction between 0 and 1 LSB, about 62 trim units, so the fine loop and the boundary loop after it ran into the +-63 rails. With an offset of -0.97 LSB and a boundary error of +0.2 LSB the boundary loop sat at -63 and left 0.11 LSB rms. Over the whole sequence 18 % of samples touched a rail, and 5 of 30 sets of 30 samples failed 0.12 LSB.
+     - major
+     - The search runs with u = -31, so that the fraction lies within half an LSB. Codes saturate at +-63. A loop whose mean ends within four units of a rail steps the integer by one and runs again once. The review's Monte Carlo then gave a median of 0.078 LSB and no failing set with the unit 15 % light.
+     - The logic testbench's cases with boundary errors up to +-0.6 LSB and offsets of -0.97, +0.05, -0.30, +7.3 and -6.8 LSB, and the retry. The calibrated row.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R50
+     - In calibration sampling the tree gates stay closed, so a code or group select changed on the edge that ends sampling raced the reset pair's opening, and the part lost differed between the offset and the step measurements. A change of step or trim after the sampling instant moved whole units onto a high tap. The group switches' two gates and the top switch with pl's tree gate could overlap and short pm or the reference.
+     - major
+     - The sampled state is held one clk_sar period after the edge that ends sampling, the compared state is loaded at the next edge, and each pair of gates is break-before-make.
+     - A transistor transient of one O and one P decision at ss_cold and ff_hot with every switch's edges.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R51
+     - The offset measurement used the vx side of the bank where the boundary measurement that followed used the vxr side, so a 2 % difference in the two sides' unit weights left 0.016 LSB, twice the noise budget.
+     - minor
+     - An inverted offset configuration before the step-down measurement, so that both loops use the same side, and the array's bench checks the two sides' units within 0.5 %.
+     - The array's group-weight bench. The logic testbench's cases of either offset sign.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R52
+     - +-31 units of 0.0162 LSB gave 0.486 LSB of gain change, so a unit 3 % heavy passed the 0.5 LSB limit.
+     - minor
+     - The calibration loads at most +-28, 0.45 LSB of range and 0.44 LSB of gain, which meets both limits for a unit from 11 % light to 14 % heavy.
+     - The model's calibrated gain at both ends of the trim, and the group-weight bench.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R53
+     - The metal-finger trim units are not a kit device, so LVS does not see a group wired to the wrong side or two groups swapped, and a group's route coupling to vx adds to its weight.
+     - minor
+     - The exception is stated with its reason. Each group's route is shielded from vx and vxr, and a bench of the array's configuration extracts all twelve groups' capacitance to vx and vxr and checks the binary ratios within 0.25 unit.
+     - The array's group-weight bench.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R54
+     - A request taken when start was low could take the code register from a conversion still running. Priority against start on one edge, cal falling during a calibration, a start pulse during it, data overwritten without done, the groups after pd, and a trim that could not reach the null were not stated.
+     - minor
+     - A request is taken only when the conversion logic is idle and wins over start on the same edge. cal falling changes nothing, and start is ignored while calibrating is high. data takes the trim with done while calibrating is high, with data[9] flagging a limited trim, a loop at a rail or the integer at the end of its range. pd and a range change leave the trim register and data as they were. The loops' directions are in a table.
+     - The logic testbench's cases of cal with start high and low, pd at each step, and a range change.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R55
+     - A range change abandoned a calibration, while a range change after one kept the trim, with no statement of whether the boundary error depends on range.
+     - minor
+     - Both parts of the boundary error are ratios of like elements on the same references, so one trim serves both ranges. A range change during a calibration abandons it because the LSB's size changes between its measurements.
+     - The model's calibrated DNL in range 1 with the trim found in range 0.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R56
+     - The bank adds 27 fF to about 878 fF on each top plate, 3.1 %, not 1.5 %.
+     - remark
+     - Corrected. Noise and offset referred to the input rise by 3.1 %.
+     - The noise row and the model's offset at trim code 0.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R57
+     - The offset figure of the request (2 LSB at 3 sigma) and of the plan (2.4 LSB rms) disagreed.
+     - remark
+     - The plan uses the model bench's 2.4 LSB rms. The fix of R49 holds for either.
+     - The model bench's offset figures.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R58
+     - The 0.01 LSB target holds up to 0.22 LSB rms of decision noise, and the specification's noise limit is 0.25 LSB.
+     - remark
+     - Stated. The worst corner's noise is 0.15 LSB, and 4096 decisions would be used above 0.22 LSB.
+     - The noise row.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R59
+     - The offset measurement samples with pm on tap 1 and the step measurements on every tap, and the reset pair's injection could depend on the tap, which the row's DC offset cannot show.
+     - remark
+     - A transistor run of the offset and step nulls with pm on tap 1 and on tap 16, agreeing within 0.005 LSB.
+     - A run outside CI.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R60
+     - Charge that a decision leaves on vx could depend on the decision, so a conversion, which decides its boundary codes after opposite bit histories, would see a step that the calibration did not measure.
+     - remark
+     - A transistor run shows that vx's charge after a decision is independent of it within 0.01 LSB.
+     - A run outside CI.
+     - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R61
+     - The top switch must take t32 at the last segment's own terminal, because 1 Ohm of shared reference wiring at 50 uA is 0.034 LSB of the measured span.
+     - remark
+     - The switch takes the string cell's t32 port, which is taken at the same point of the end link as every other tap.
+     - The string's drawn geometry (string_steps).
+     - open, with ``boundary_calibration`` in ``signoff/pending``
