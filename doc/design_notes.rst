@@ -244,7 +244,7 @@ Calibration switches
    Two are added to imasar_switches. A transmission gate takes pl to the LSB string's t32 port, which the string cell takes at the same point of its end link as every other tap, so that the reference wiring beyond it is not in the measured span. It and pl's tree gate form a break-before-make pair, because the tree reaches t31 only. In calibration sampling (calm) the clock generator holds the input switch and pl's vrefl switch open and keeps the tree gates closed while sample and track run as in a conversion, so that the bootstrapped reset pair sets the sampling instant exactly as in a conversion while pm and pl sit on taps that the code chooses. The offset that the calibration sees is then the conversion's own.
 
 Measurement
-   Each decision samples the DAC in one state and compares it in another, and the comparator fires on D + o + n, where D is the change of vx - vxr in LSB, o the offset (about 2.4 LSB rms over samples, from the five-sample figure of the model bench, larger than the earlier estimate of 2 LSB at 3 sigma) and n the comparator and kT/C noise (0.15 LSB rms at ss_hot). Three configurations are used, with an integer n0 and codes u and t:
+   Each decision samples the DAC in one state and compares it in another, and the comparator fires on D + o + n, where D is the change of vx - vxr in LSB, o the offset (about 2.4 LSB rms over samples, from the five-sample figure of the model bench, larger than the earlier estimate of 2 LSB at 3 sigma) and n the comparator and kT/C noise (0.15 LSB rms at ss_hot). Four configurations are used, with an integer n0 and codes u and t:
 
    .. list-table::
       :header-rows: 1
