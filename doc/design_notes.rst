@@ -564,3 +564,5 @@ The two-cell delay chain (commit 2f0170c) was run as a clean-clone ``.ci/run`` w
 A clean clone of commit d239636, which holds the same design and later documents, ran ``.ci/run`` pinned to two cores (``taskset -c 0,1``) with an empty HOME and a copy of the lock beside it, while a clean clone of the landed design (eab7151) ran pinned to two other cores: SIGNOFF PASS on all three configurations in 79 min 1 s and 154.3 CPU-minutes (151.6 user, 2.7 system, 195 % of a core), within the 80 minutes that the plan allows and the 90 of CI's machine. The spec rows took 4494 s and the seven faults 204 s, every figure as in the run of 2f0170c. The 32 conversions of range 0 took the first 43 minutes, the 20 model samples the next 13, and the 11 conversions of range 1 and wake-up with the four idle transients the 18 minutes before the faults. A run costs less CPU on two cores than beside seven others (154 against 194 to 202 CPU-minutes), because the runs then share the machine's memory and caches with fewer others. The landed design's clean clone beside it took 82 min 38 s and 159.0 CPU-minutes (spec rows 4069 s, faults 855 s, most of it the tree fault's rerun of the model's 20 samples), so on the same machine at the same time the second release's range, power-down and repairs cost 10 % more in the spec rows and less in all, against 65 min 48 s that the review measured for the landed design on two cores of its machine.
 
 The last clean clone, of commit e2e6502 (the same design with these notes), ran ``.ci/run`` with an empty HOME and a copy of the lock beside it on an otherwise idle 8-core machine: SIGNOFF PASS on all three configurations in 23 min 23 s and 159.8 CPU-minutes (156.9 user, 2.9 system), the spec rows 1244 s and the seven faults 122 s side by side, with all 27 figures as in the two-core run.
+
+``make`` in a fresh clone of commit 9f95e06, with an empty HOME and PYTHON set to a new virtual environment that held none of the project's packages, installed numpy, pytest and klayout into it and converted the eight inputs to their ideal codes at tt in 5 min 24 s (39.8 CPU-minutes). The python3 that runs signoff's post scripts already had the packages from the clean-clone runs, so its install was not exercised there.
