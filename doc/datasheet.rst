@@ -447,4 +447,4 @@ Changes from the published design
 Known limitations
 -----------------
 
-The comparator's random offset is about 1.6 LSB rms from the preamp alone (run preamp_offset, 30 samples at tt), and the offset is untrimmed. The calibration of the MSB step is not built yet, and stands in ``signoff/pending``. The bootstrap's well junctions are simulated as capacitance, because the kit's junction subcircuits break the transient (``signoff/pending``). The range change's break-before-make passes at most 0.2 pC from vdd into vrefh, besides the feed's gate coupling of up to 4.3 pC, so range should change only while start is low.
+The comparator's random offset is about 1.6 LSB rms from the preamp alone (run preamp_offset, 30 samples at tt), and the offset is untrimmed. The calibration of the MSB step is not built yet, and stands in ``signoff/pending``. The bootstrap's well junctions are simulated as capacitance, because the kit's junction subcircuits break the transient (``signoff/pending``). The input switch's bootstrap puts up to 2.77 V across its discharge nfet for about 0.1 ns at each opening of the switch with inputs in the upper part of either range, and its other devices see up to 2.00 V on a 1.9 V supply (run bootstrap_stress, schematic, ``signoff/pending``). The range change's break-before-make passes at most 0.2 pC from vdd into vrefh at each of the two string feeds, besides each feed's gate coupling of up to 4.3 pC, so range should change only while start is low.

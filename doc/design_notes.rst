@@ -141,10 +141,12 @@ Kit junction models in a transient
    The first form of this note said that the kit's parasitic diode subcircuits for the isolated p-well (sky130_fd_pr__model__parasitic__diode_pw2dn) and the deep n-well (diode_ps2dn) carried microamperes at 0.8 V of reverse bias. That reading came from instances with the anode on the n side, which were forward biased. Reverse biased, as the kit's models are included by signoff, they leak picoamperes (runs junction_pw2dn and junction_ps2dn at ff_hot: pw2dn of 100 um2 and 40 um at 0.8 V 2.64 pA, of 48 um2 and 28 um at 1.9 V 2.89 pA, ps2dn of 150 um2 at 2.5 V 46.0 pA, of 80 um2 and 36 um at 3.8 V 40.6 pA, the same in an operating point and a transient). Their model gives a series resistance of 900e-12 Ohm over the area in um2, about 2e-11 Ohm, and with them in the bootstrap the transient fails. On the middle node, which the discharge stack drives through its channels, bootstrap_stress stopped with "Timestep too small" at about 202 ns at ff_hot and ss_cold. With the kit diodes on the bottom plate and the top alone, run lag gave lags of -0.86 to 3.6 ns and static errors of 1.0 to 2.4 LSB that jump from level to level, where the same design with capacitors gives 1.36 to 2.45 ns and at most 0.0021 LSB, which is a numerical failure and no circuit effect. The wells therefore stay as capacitance from the kit's cj and cjsw at the estimated well sizes (the cell is not drawn yet), and their leakage, picoamperes, is left out. This stands in ``signoff/pending``.
 
 Terminal voltages above 1.95 V
-   With the deep n-well on vdd, the bottom plate's p-well dipped about 0.14 V below vss when the switch opened and reached 2.04 V from the deep n-well at ff_hot, and with the middle node's p-well under the boosted n-well that junction reached 2.45 V. The bottom plate's p-well now sits in a deep n-well joined to the boosted n-well on top, so it is never more than vdd below it, and the middle node has a deep n-well of its own on vdd. Run bootstrap_stress then gives at most 1.911 V between any two terminals of any device at ff_hot and 1.724 V at ss_cold, at vin = 0, 0.98 and 1.5 V. Only the boosted well's junction to the substrate is above, 2.46 to 3.02 V, which the plan allows.
+   With the deep n-well on vdd, the bottom plate's p-well dipped about 0.14 V below vss when the switch opened and reached 2.04 V from the deep n-well at ff_hot, and with the middle node's p-well under the boosted n-well that junction reached 2.45 V. The bottom plate's p-well now sits in a deep n-well joined to the boosted n-well on top, so it is never more than vdd below it, and the middle node has a deep n-well of its own on vdd. Both junctions then stay within 1.92 V.
+
+   Run bootstrap_stress reads every terminal pair of the drivers' transistors and capacitors and of the three switches, but not of the four delay inverters of each driver, which switch between vss and vdd. Three transients still exceed 1.95 V, and no fix has been tried yet (``signoff/pending``). The largest is on the input driver's discharge nfet (xnoff) and fails the plan. When smp falls, the stack pulls the middle node to vss within a few hundred ps, while the boost capacitor keeps feeding the gate node at vin + vdd through xpgate until the bottom plate is released four inverters later. xnoff then carries most of vin + vdd from drain to source for up to 0.13 ns at every opening of the switch, with inputs in the upper part of either range: 2.44 V at vin = 1.5 V and 2.77 V at vin = vdd at ff_hot, 2.37 V and 2.54 V at ss_cold, and 2.01 V at 0.98 V at ff_hot. It stays below 1.95 V at vin = 0. The reset switches' driver, whose input is vcom, does the same with 1.95 to 2.00 V at the 1.9 V corners and at most 1.87 V at the 1.7 V corners. At those corners the clock generator's phases also overshoot vdd by up to 0.1 V for about 0.04 ns at their edges (boost_b reaches 1.97 V at ff_hot and 2.00 V at ss_high_cold), so the drivers' stack and kick devices read 1.95 to 2.00 V at every input. The third is the bench's first sampling alone, which starts from the deck's operating point with Vx at 0.29 V where the converter's idle state holds it at vcom: at vin = 0 the reset switch of Vx then carries 2.02 V from gate to Vx for 0.7 ns at ff_hot (2.09 V at ff_hot_rc_high), and at most 1.73 V in the samplings after it. Only the boosted wells' junctions to the substrate may exceed 1.95 V by the plan, and they reach up to 3.37 V (ff_hot, vin = vdd).
 
 Input switch over 1.95 V at vin = vdd
-   With vin at vdd, the top of range 1, bootstrap_stress at ff_hot gave 2.009 V between vin and the input switch's body as smp rose (1.840 V at ss_cold). The driver let go of its bottom plate two inverters after its phase, before its own pass device conducted, so the capacitor fed the rising gate with its bottom plate floating and the body fell to -0.13 V, while the gate's edge kicked vin about 30 mV above vdd through the switch's overlap capacitance and the 1 kOhm source. The bottom plate is now released four inverters after the phase, its pull-down is 8 um and the pfet that lifts the gate 2 um, so the gate rises more slowly and the bottom plate is held until the switch conducts. Run bootstrap_stress then gives 1.938 V at ff_hot and 1.759 V at ss_cold at vin = vdd, and 1.911 V and 1.724 V at 0, 0.98 and 1.5 V, with the body no lower than -0.020 V and the gates' droop at most 0.063 mV. Run lag is unchanged (1.709, 2.090 and 1.356 ns at tt, ss_cold and ff_hot, spread at most 0.032 ns).
+   With vin at vdd, the top of range 1, bootstrap_stress at ff_hot gave 2.009 V between vin and the input switch's body as smp rose (1.840 V at ss_cold). The driver let go of its bottom plate two inverters after its phase, before its own pass device conducted, so the capacitor fed the rising gate with its bottom plate floating and the body fell to -0.13 V, while the gate's edge kicked vin about 30 mV above vdd through the switch's overlap capacitance and the 1 kOhm source. The bottom plate is now released four inverters after the phase, its pull-down is 8 um and the pfet that lifts the gate 2 um, so the gate rises more slowly and the bottom plate is held until the switch conducts. Run bootstrap_stress then gives 1.938 V between vin and the body at ff_hot and 1.722 V at ss_cold at vin = vdd, with the body no lower than -0.020 V and the gates' droop at most 0.063 mV. Run lag is unchanged (1.709, 2.090 and 1.356 ns at tt, ss_cold and ff_hot, spread at most 0.032 ns).
 
 Gate droop at ff_hot
    The boosted gates drooped by 146 to 182 mV over a 1.25 us sampling phase at ff_hot, through the subthreshold current of the 0.15 um devices that hold top and the gate off: the pfet that charges top from vdd, the pfet that lifts the pass gate's control, and the nfet above the discharge stack. These three now have 0.5 um channels, and run bootstrap_stress gives a droop of at most 0.06 mV at ff_hot and 0.02 mV at ss_cold.
@@ -200,7 +202,7 @@ As built
    The design differs from the plan above in four points, each with its note below. The break-before-make is two nands of the feed cell's own transistors, with strong pull-ups and weak pull-downs, in place of kit gates and delay cells, because the kit cells cost time at every point of a conversion. The clock gate drives the latch's clock inverter and the delay chain directly. range is registered twice and the two copies compared, so a change is acted on one edge later than planned. After pd falls the first done comes at the 18th clk_sar edge. The idle transmission gates hand Vx and vxr to the boosted reset pair while it samples, and vcom is decoupled in the switch cell, to remove the nominal offset.
 
 Feed drivers of kit cells
-   The first feed cell drove each pfet through a kit nand2, a buf_4 and two delay cells, and the footer through an inverter, nine kit cells a feed. With them, the clock gate and the preamp's pd devices in, one conversion at tt at 0.6569824 V had 5659 circuit equations against 4776, 10485 accepted and 3892 rejected time points against 10287 and 3791, and 53311 Newton iterations against 51321 (``make cost``). The kit cells' transistors and internal nodes, evaluated at every time point though they never switch in a conversion, were most of the rise. The break-before-make is now two nands of the cell's own transistors, with strong pull-ups and weak pull-downs, so that a feed turns off in a few ns and on over about 40 ns once the other gate has passed the nand's raised threshold, and the footer has an inverter of its own: 15 devices a feed. Run feed_switch gives at most 0.10 mA and 0.20 pC from vdd into vrefh through both feeds at a change to range 1 (ss_cold), and 0.004 mA and 0.002 pC back, besides the 2.8 to 4.3 pC that the range-0 feed's gate couples into vrefh through its overlap as it rises.
+   The first feed cell drove each pfet through a kit nand2, a buf_4 and two delay cells, and the footer through an inverter, nine kit cells a feed. With them, the clock gate and the preamp's pd devices in, one conversion at tt at 0.6569824 V had 5659 circuit equations against 4776, 10485 accepted and 3892 rejected time points against 10287 and 3791, and 53311 Newton iterations against 51321 (``make cost``). The kit cells' transistors and internal nodes, evaluated at every time point though they never switch in a conversion, were most of the rise. The break-before-make is now two nands of the cell's own transistors, with strong pull-ups and weak pull-downs, so that a feed turns off in a few ns and on over about 40 ns once the other gate has passed the nand's raised threshold, and the footer has an inverter of its own: 15 devices a feed. Run feed_switch, with one feed cell and one string, gives at most 0.10 mA and 0.20 pC from vdd into vrefh through its two pfets at a change to range 1 (ss_cold), and 0.004 mA and 0.002 pC back, besides the 2.8 to 4.3 pC that the range-0 feed's gate couples into vrefh through its overlap as it rises.
 
 Clock gate's own time points
    With the feeds on their own devices, the clock gate alone still added about 230 accepted and 90 rejected time points and 2,500 iterations a conversion, against a copy without it (10514 and 3885 points with it, 10234 and 3786 without, side by side on one input). Its latch and output switch at every clk edge. The gate's output edges are as sharp as a buffer's, so it now drives the latch's clock inverter and the delay chain directly and the clkbuf_4 that sharpened the bench's 1 ns clock is gone, and the convert bench drives data and done, which go to the bench alone, from the co-simulated logic's bridges without kit buffers. Side by side with the landed design on one input at tt (0.6569824 V), a conversion then takes 10226 accepted and 3794 rejected time points against 10287 and 3791, 51960 iterations against 51321, and 137.6 s of analysis against 136.9 s, with 4829 circuit equations against 4776. The cost per conversion is the same within the spread of repeated runs (136.9 to 174.2 s for the same landed deck under different loads).
@@ -380,7 +382,7 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
      - Every block bench above, noise and boundary work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.156 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.009 LSB, and the reset offset at most 0.93 mV (ff_low_hot).
    * - crossings (``make crossings``, with the bootstrapped switches)
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
-     - Every block bench above, noise, boundary, lag and bootstrap_stress work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.164 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.005 LSB, and the reset offset at most 0.57 mV (ss_high_cold, 5 fF loads). The lag is 1.58 to 1.81 ns, its spread at most 0.037 ns and the static error at most 0.0043 LSB. Terminal pairs reach at most 1.921 V (ss_high_cold, 1.9 V at -40 C) and the boosted wells 3.09 V to the substrate. At tt vin = 0 converts to 0 with Vx up to 1.555 V, and vin = 1.5 V to 1023 with Vx down to 0.230 V. The run took 652 s on 8 cores and 17.0 CPU-minutes.
+     - Every block bench above, noise, boundary, lag and bootstrap_stress work at each crossing. The preamp tail margin is smallest at ss_cold_rc_low (36 mV) and ss_high_cold (45 mV). Noise is at most 0.164 LSB (ff_low_hot), td at least 7.7 ns, droop at most 0.005 LSB, and the reset offset at most 0.57 mV (ss_high_cold, 5 fF loads). The lag is 1.58 to 1.81 ns, its spread at most 0.037 ns and the static error at most 0.0043 LSB. The terminal pairs of bootstrap_stress at the crossings are in its own row below. At tt vin = 0 converts to 0 with Vx up to 1.555 V, and vin = 1.5 V to 1023 with Vx down to 0.230 V. The run took 652 s on 8 cores and 17.0 CPU-minutes.
    * - boundary, extracted, 30 samples
      - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
      - Mean plus 3 sigma of the worst step 0.243, 0.236, 0.245 and 0.235 LSB, against 0.4 LSB (means 0.043 to 0.048 LSB, sigma 0.064 to 0.066 LSB).
@@ -398,7 +400,10 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
      - Held charge behind vin: 1.60 to 2.88 ns at tt and 13.8 to 46.6 ns at ss_cold, where pm alone lagged by 1.2 to 34.8 ns (see Sampling).
    * - bootstrap_stress (``make bootstrap``)
      - ff_hot, ss_cold
-     - At vin = 0, 0.98 and 1.5 V, the largest voltage between any two terminals of any device of both drivers and the three switches is 1.911 V at ff_hot and 1.724 V at ss_cold, against 1.95 V. Only the boosted wells' junctions to the substrate are above it, 2.46 to 3.02 V. The boosted gates droop by at most 0.058 mV over the sampling phase at ff_hot and 0.014 mV at ss_cold. ``make bootstrap`` took 807 s on 8 cores and 25.2 CPU-minutes.
+     - Every terminal pair of the drivers' transistors and capacitors and of the three switches, on the design of commit f3a3a02. The largest at vin = 0, 0.98 and 1.5 V is 2.021, 2.007 and 2.441 V at ff_hot and 1.871, 1.921 and 2.366 V at ss_cold, against 1.95 V (failing, see the note on terminal voltages). From 0.98 V up it is the input driver's xnoff as the switch opens, and at 0 V at ff_hot the reset switch of Vx in the first sampling. The boosted wells reach 2.42 to 3.03 V to the substrate. The boosted gates droop by at most 0.059 mV over the sampling phase at ff_hot and 0.014 mV at ss_cold. Each run took 100 to 110 CPU-s. ``make bootstrap`` as a whole took 807 s on 8 cores and 25.2 CPU-minutes in an earlier run.
+   * - bootstrap_stress at the crossings (``make crossings``)
+     - ff_low_hot, ss_high_cold, ss_cold_rc_low, ff_hot_rc_high
+     - As the row above, on the design of commit f3a3a02. At vin = 1.5 V the input driver's xnoff reaches 2.356, 2.458, 2.307 and 2.500 V, and at 0.98 V 1.921, 2.008, 1.880 and 2.059 V is the largest pair. At the two 1.9 V crossings the drivers' other devices reach up to 2.00 V at every input, and in the first sampling at vin = 0 the reset switch of Vx 1.986 and 2.086 V. At the 1.7 V crossings every pair but xnoff's stays within 1.87 V. The boosted wells reach 2.37 to 3.11 V, and the gates droop by at most 0.058 mV. Each run took 100 to 111 CPU-s.
    * - convert_empty (``make bootstrap``)
      - tt, ss_cold
      - Both boost capacitors at 0 V at the start: 0.0754395 V converts to 51 and 1.4245605 V to 972, the ideal codes, with done at the 16th clk_sar edge. The input switch's gate stands 1.42 to 1.66 V above vin and the reset switches' 1.49 to 1.55 V above vcom at the first fall of sample, so the capacitors charge in the reset and idle before it.
@@ -431,7 +436,7 @@ These runs are made once with ``signoff sim`` on ``runs/imasar_runs.toml`` (or `
      - The kit's well junctions in reverse: pw2dn of 100 um2 and 40 um at 0.8 V 2.64 pA and of 48 um2 and 28 um at 1.9 V 2.89 pA, ps2dn of 150 um2 and 40 um at 2.5 V 46.0 pA and of 80 um2 and 36 um at 3.8 V 40.6 pA, alike in an operating point and a transient. See the note on the kit's junctions.
    * - bootstrap_stress at vin = vdd (``make bootstrap``)
      - ff_hot, ss_cold
-     - Largest voltage between two terminals of any device of both drivers and the three switches: 1.938 V at ff_hot and 1.759 V at ss_cold, against 1.95 V. The boosted wells reach 3.38 V and 3.10 V to the substrate.
+     - As the row of bootstrap_stress above, on the design of commit f3a3a02: the largest pair is the input driver's xnoff, 2.766 V at ff_hot and 2.540 V at ss_cold, against 1.95 V (failing). The input switch's vin-to-body pair reaches 1.938 V and 1.722 V. The boosted wells reach 3.37 V and 3.10 V to the substrate.
    * - reset_injection, with the vcom decoupling and the hand-over
      - tt, ss_cold, ss_hot, ff_hot
      - Vx keeps 0.041, 0.029, 0.031 and 0.057 mV more than vxr through the 1 kOhm source, 0.033, 0.023, 0.024 and 0.047 LSB.

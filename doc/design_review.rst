@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R37 to R43 are not used: they numbered an earlier review of the same plan whose record could not be read here, and the plan was read again in full for R30 to R36. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. R49 to R61 come from a reading of the plan for the boundary calibration by a reviewer who had only the specification, the plan and the request for it, with Monte Carlo models of the sequence of the reviewer's own. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. R1 to R11 are the findings of the first review. S1 and S2 come from a second reading of the plan, and R12 to R19 from a reading of the layout, model, flow and budget sections after the first cut had landed, R17 to R19 being found by measurement. R20 to R24 come from a reading of the second release's plan for sampling, modes and calibration, and R25 to R29 from a reading of the first release as built, with runs of its model, noise and block benches and a try from a fresh clone. R30 to R36 come from a reading of the plan for the second input range and power-down, with one-device and cell runs of the reviewer's own. R37 to R43 are not used: they numbered an earlier review of the same plan whose record could not be read here, and the plan was read again in full for R30 to R36. R44 to R48 come from a reading of the sampling release as built and of the CPU budget. R49 to R61 come from a reading of the plan for the boundary calibration by a reviewer who had only the specification, the plan and the request for it, with Monte Carlo models of the sequence of the reviewer's own. R62 was found by measuring the input driver's transistors in the sampling network and reading the terminal-voltage script. Each fix below is in the design, and the last column says which test or run covers it. A finding marked open waits for the part named there, and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - In the usual bootstrap the discharge stack's middle node sits at vdd - Vth, so one device carries vin + Vth (2.15 V at vin = 1.5 V), and NMOS devices on boosted nodes see 3.4 V to the substrate.
      - major
      - The stack's middle node is held at vdd while sampling, NMOS devices on boosted nodes sit in isolated p-wells, and only the boosted well's junction to the substrate may exceed 1.95 V.
-     - Run bootstrap_stress (``make bootstrap``) at ff_hot and ss_cold with vin = 0, 0.98 and 1.5 V: every terminal pair of every device of both drivers and the three switches, and the gates' droop over the sampling phase. At most 1.911 V at ff_hot, droop at most 0.06 mV. At vin = vdd, the top of range 1, 1.938 V at ff_hot and 1.759 V at ss_cold after the fix of R31.
-     - done
+     - Run bootstrap_stress (``make bootstrap``, ``make crossings``) at ff_hot and ss_cold with vin = 0, 0.98, 1.5 V and vdd, and at the four crossings: every terminal pair of the drivers' transistors and capacitors and of the three switches, and the gates' droop over the sampling phase (at most 0.063 mV). The input driver's discharge nfet carries up to 2.77 V from drain to source for about 0.1 ns as the switch opens, with inputs from 0.98 V up (ff_hot, vin = vdd), and at the 1.9 V corners the drivers' other devices reach up to 2.00 V.
+     - open for those transients, in ``signoff/pending``
    * - R25
      - The weights run held the floating Vx and vxr through 1 TOhm, leakage pulled them to about 0.07 V at ss_hot and ff_hot, and weight_msb read 2.8 % and 4.3 % high, the model's noise 3 to 4 % low. Nothing checked the operating point.
      - major
@@ -209,7 +209,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - At ff_hot with vin = vdd the input switch's vin-to-body pair reaches 2.003 V as smp rises, because the bootstrap releases its bottom plate before the switch's gate has risen.
      - major
      - As R46 of the plan's fourth review: the bottom plate held until the switch conducts.
-     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): 1.938 V and 1.759 V.
+     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): the switch's vin-to-body pair 1.938 V and 1.722 V.
      - done
    * - R32
      - A synchroniser that only pd sets is unknown after reset with pd low, so the gate-level SAR shows sample unknown for the first clock after rst_n rises, while the RTL, whose if on an unknown condition takes the else branch, shows none.
@@ -221,7 +221,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A break-before-make that enables each feed when the other's gate passes an inverter's threshold lets the feed that is switching off still conduct: up to 7.65 mA and 0.95 pC a string from vdd into vrefh at ff_hot.
      - minor
      - Each side is enabled only after the other's gate has passed two delay cells beyond the threshold, and the charge that still passes is measured and stated.
-     - Run feed_switch (``make modes``) at tt, ss_cold and ff_hot: at most 0.10 mA and 0.20 pC from vdd into vrefh through both feeds at a change to range 1, 0.004 mA back, besides 2.8 to 4.3 pC of gate coupling.
+     - Run feed_switch (``make modes``) at tt, ss_cold and ff_hot: at most 0.10 mA and 0.20 pC from vdd into vrefh through the two pfets of one feed cell at a change to range 1, 0.004 mA back, besides 2.8 to 4.3 pC of gate coupling. The converter has two feed cells on vrefh.
      - done
    * - R34
      - pd rising just after edge 0 cuts done to the time between the edge and pd, and pd rising within the data register's setup time can leave it holding a mixture of two results with no done.
@@ -257,7 +257,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - At ff_hot with vin = vdd the input switch's vin-to-body pair reached 2.009 V as sample rose.
      - major
      - As R31: the bottom plate released four inverters after the phase, a stronger pull-down and a slower gate rise.
-     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): 1.938 V and 1.759 V.
+     - Run bootstrap_stress at ff_hot and ss_cold with vin = vdd (``make bootstrap``): the switch's vin-to-body pair 1.938 V and 1.722 V.
      - done
    * - R47
      - A fault's row reran 20 model samples in series, 923 s of a 27-minute CI run, and a calibrated row that ran an offset transient for each sample would cost 30 minutes a fault.
@@ -349,3 +349,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The switch takes the string cell's t32 port, which is taken at the same point of the end link as every other tap.
      - The string's drawn geometry (string_steps).
      - open, with ``boundary_calibration`` in ``signoff/pending``
+   * - R62
+     - The terminal-voltage script chose transistors by a name that no kit device carries, so bootstrap_stress read only the drivers' capacitors and the switches.
+     - major
+     - Kit nfet and pfet names read, and any unread line fails.
+     - tests/test_terminal_voltages.py
+     - done

@@ -37,7 +37,7 @@ EXCEPTIONS = {"ctop"}
 
 
 def driver_devices(netlist):
-    """Devices of imasar_bootstrap as (name, terminals), mosfets with four and capacitors with two."""
+    """Devices of imasar_bootstrap as (name, terminals), transistors with four and capacitors with two."""
     if not pathlib.Path(netlist).is_file():
         raise DataError(f"{netlist}: no such file")
     text = pathlib.Path(netlist).read_text()
@@ -49,12 +49,20 @@ def driver_devices(netlist):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
-        if "_fet_01v8" in line:
-            devices.append((fields[0], fields[1:5]))
-        elif "cap_mim" in line or fields[0].startswith("c"):
+        model = [field for field in fields if "=" not in field][-1]
+        if fields[0].startswith("c"):
             devices.append((fields[0], fields[1:3]))
-    if not devices:
-        raise DataError(f"{netlist}: imasar_bootstrap has no devices")
+        elif fields[0].startswith("x") and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+            devices.append((fields[0], fields[1:5]))
+        elif fields[0].startswith("x") and model.startswith("sky130_fd_pr__cap_mim"):
+            devices.append((fields[0], fields[1:3]))
+        elif fields[0].startswith("x") and model.startswith("sky130_fd_sc_hd__"):
+            # the delay inverters run between vss and vdd from on_b, and their inner nodes are not saved
+            continue
+        else:
+            raise DataError(f"{netlist}: unread line in imasar_bootstrap: {line.strip()}")
+    if not any(len(nodes) == 4 for _, nodes in devices):
+        raise DataError(f"{netlist}: no transistor read in imasar_bootstrap")
     return devices
 
 
@@ -81,7 +89,7 @@ def largest_pairs(table, devices):
                 waves.append(table[f"v({node})"])
             else:
                 raise DataError(f"no saved voltage of {node}")
-        worst, pair = 0.0, None
+        worst, pair = 0.0, (nodes[0], nodes[1])
         for (first, a), (second, b) in itertools.combinations(zip(nodes, waves), 2):
             value = float(np.max(np.abs(a - b)))
             if value > worst:

@@ -25,7 +25,8 @@ xnkick lift on bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xpunlift top gate lift top sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * discharge while off
-* the middle node sits at vdd while on, so no device of the stack carries more than in
+* the middle node sits at vdd while the switch is on, so the stack then carries no more than in.
+* as the switch opens, xnoff carries most of vin + vdd for a moment, until the gate has let go
 xnoff gate vdd middle middle sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnstack middle on_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpmiddle vdd on_b middle vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
