@@ -50,13 +50,12 @@ def driver_devices(netlist):
         if not fields or fields[0].startswith("*"):
             continue
         model = [field for field in fields if "=" not in field][-1]
-        if fields[0].startswith("c"):
+        instance = fields[0].startswith("x")
+        if fields[0].startswith("c") or (instance and model.startswith("sky130_fd_pr__cap_mim")):
             devices.append((fields[0], fields[1:3]))
-        elif fields[0].startswith("x") and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+        elif instance and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
             devices.append((fields[0], fields[1:5]))
-        elif fields[0].startswith("x") and model.startswith("sky130_fd_pr__cap_mim"):
-            devices.append((fields[0], fields[1:3]))
-        elif fields[0].startswith("x") and model.startswith("sky130_fd_sc_hd__"):
+        elif instance and model.startswith("sky130_fd_sc_hd__"):
             # the delay inverters run between vss and vdd from on_b, and their inner nodes are not saved
             continue
         else:
