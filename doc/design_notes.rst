@@ -571,3 +571,5 @@ A clean clone of commit d239636, which holds the same design and later documents
 The last clean clone, of commit e2e6502 (the same design with these notes), ran ``.ci/run`` with an empty HOME and a copy of the lock beside it on an otherwise idle 8-core machine: SIGNOFF PASS on all three configurations in 23 min 23 s and 159.8 CPU-minutes (156.9 user, 2.9 system), the spec rows 1244 s and the seven faults 122 s side by side, with all 27 figures as in the two-core run.
 
 ``make`` in a fresh clone of commit 9f95e06, with an empty HOME and PYTHON set to a new virtual environment that held none of the project's packages, installed numpy, pytest and klayout into it and converted the eight inputs to their ideal codes at tt in 5 min 24 s (39.8 CPU-minutes). The python3 that runs signoff's post scripts already had the packages from the clean-clone runs, so its install was not exercised there.
+
+A clean clone of commit 40ccbab, which holds the same circuits with the terminal-voltage script that reads the drivers' transistors, ran ``.ci/run`` with an empty HOME and a copy of the lock beside it on an otherwise idle 8-core machine: SIGNOFF PASS on all three configurations in 48 min 9 s and 337.3 CPU-minutes (333.6 user, 3.6 system), the spec rows 2592 s and the seven faults 216 s side by side, with every figure as in the two-core run above. This machine is slower than the one of the runs above. ``make cost`` on it gave 228.2 s of analysis at tt for 40469 Newton iterations, against 119.1 s for 52067 in the cost row, about 2.4 times the time per iteration. Each fault's rerun, with one job, took from its patch to its last file 215 s (tree_gate_width), 156 s (feed_length_short), 120 s (pl_strap_beside_vx), 69 s (boost_bottom_phase) and 2 to 4 s (the two logic faults and preamp_pair_length). On this machine the tree fault's row is over 3 minutes, and 337 CPU-minutes would not fit 90 minutes on two cores. No two-core run was made on it. ``make`` in a fresh clone of 40ccbab, with an empty HOME and PYTHON set to a new virtual environment without the project's packages, installed numpy, pytest and klayout and converted the eight inputs to their ideal codes at tt in 10 min 25 s (79.2 CPU-minutes).
